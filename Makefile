@@ -1,0 +1,66 @@
+# imapi: the make targets of the specification (tables, sp, hd, esd) and the project's own.
+# Python tooling lives in a venv that the first target needing it makes (.venv, from requirements.txt).
+#   make tables                     gm/ID tables of the kit's MOS at the four corners, build/tables/
+#   make headroom [CORNER=ss_cold]  the architecture's headroom inequality on those tables
+#   make sp [CORNER=tt] [TEMP=27] [EXTRACTED=0]   S-parameters of the pads, Touchstone in build/sp/
+#   make hd [CORNER=tt]             the HD3 bench, with its tail and sink margins
+#   make esd [CORNER=tt]            the four ESD cases, unpowered
+#   make test                       pytest of the measurement code
+#   make signoff                    every bench through signoff (the main job)
+#   make check                      test, then signoff: what CI runs
+
+PYTHON  ?= python3
+VENV    := .venv
+VPY     := $(VENV)/bin/python
+CONFIG  := signoff/imapi.toml
+CORNER  ?= tt
+TEMP    ?=
+EXTRACTED ?= 0
+AT      := $(if $(TEMP),--at temp=$(TEMP),)
+
+.PHONY: venv tables headroom sp hd esd test signoff check layout model eye datasheet clean
+
+venv: $(VENV)/.made
+$(VENV)/.made: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+tables:
+	$(PYTHON) tools/gmid.py --out build/tables
+
+headroom: tables
+	$(PYTHON) tools/headroom.py --corner $(or $(filter-out tt,$(CORNER)),ss_cold)
+
+# The core is not drawn yet: an extracted run has no layout to extract, so it stops here.
+define no_layout
+	@if [ "$(EXTRACTED)" != "0" ]; then \
+	  echo "EXTRACTED=$(EXTRACTED): no layout of imapi_core exists yet (issue 2 builds schematics only); nothing to extract" >&2; \
+	  exit 1; fi
+endef
+
+sp: venv
+	$(no_layout)
+	$(VPY) tools/sp.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP),) --out build/sp
+
+hd: venv
+	$(no_layout)
+	signoff sim $(CONFIG) hd3 --corner $(CORNER) $(AT)
+
+esd: venv
+	$(no_layout)
+	signoff sim $(CONFIG) esd --corner $(CORNER) $(AT)
+
+test: venv
+	$(VPY) -m pytest -q tests
+
+signoff: venv
+	signoff run $(CONFIG)
+
+check: test signoff
+
+layout model eye datasheet:
+	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""The architecture's headroom inequality (Budgets), evaluated on the gm/ID tables of one corner.
+
+    python3 tools/headroom.py [--corner ss_cold] [--tables build/tables]
+
+At the signal peaks of a 500 mVppd input (+-125 mV a gate, +-180 mV a drain, +-150 mV an output):
+  pair:     VCM + 0.125 - V_th(pair) <= VDD - I R_L - 0.18       (no triode at the peak)
+            V_tail >= V_dsat(tail) + source swing                 (tail in saturation)
+  follower: VDD - V_GS(follower) - 0.15 >= V_dsat(sink) + 0.05
+  VCM:      VDD - VCM >= V_sd,sat(PMOS source) + 0.05
+with VCM = V_GS(pair) + V_tail. The operating points below are the design's (current density,
+L, V_SB); V_GS, V_th and V_dsat come from the tables. Exit 1 if a table is missing.
+"""
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The design's operating points: (current density uA/um, L um, V_SB V). Kept equal to the blocks.
+DESIGN = {
+    "pair":      {"dev": "sg13_lv_nmos", "j": 2500 / 32, "l": 0.13, "vsb": 0.3},
+    "tail":      {"dev": "sg13_lv_nmos", "j": 10.0, "l": 0.5, "vsb": 0.0},
+    "follower":  {"dev": "sg13_lv_nmos", "j": 1600 / 40, "l": 0.13, "vsb": 0.5},
+    "sink":      {"dev": "sg13_lv_nmos", "j": 10.0, "l": 0.5, "vsb": 0.0},
+    "vcm_src":   {"dev": "sg13_lv_pmos", "j": 10.0, "l": 0.5, "vsb": 0.0},
+}
+LOAD_DROP_V = 2.5e-3 * 176          # I R_L of one pair side
+SOURCE_SWING_V = 0.083              # each pair source follows its gate by gm Rs / (1 + gm Rs)
+GATE_PEAK, DRAIN_PEAK, OUT_PEAK = 0.125, 0.18, 0.15
+
+
+def load(path):
+    if not path.exists():
+        sys.exit(f"headroom: {path} is missing (run make tables)")
+    with path.open() as f:
+        return [{k: float(v) for k, v in row.items()} for row in csv.DictReader(f)]
+
+
+def point(table, j, l, vsb):
+    """V_GS, V_th, V_dsat where the current density first reaches j (linear in between)."""
+    rows = [r for r in table if abs(r["l_um"] - l) < 1e-9 and abs(r["vsb_v"] - vsb) < 1e-9]
+    if not rows:
+        sys.exit(f"headroom: no table rows at L = {l} um, V_SB = {vsb} V")
+    for a, b in zip(rows, rows[1:]):
+        if a["id_ua_per_um"] <= j <= b["id_ua_per_um"]:
+            t = (j - a["id_ua_per_um"]) / (b["id_ua_per_um"] - a["id_ua_per_um"])
+            return {k: a[k] + t * (b[k] - a[k]) for k in ("vgs_v", "vth_v", "vdsat_v", "gm_id_per_v")}
+    sys.exit(f"headroom: {j} uA/um is outside the table at L = {l} um")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="ss_cold")
+    ap.add_argument("--tables", default=str(ROOT / "build" / "tables"))
+    args = ap.parse_args()
+    corners = {c["name"]: c for c in tomllib.loads((ROOT / "signoff" / "imapi.limits.toml").read_text())["corner"]}
+    if args.corner not in corners:
+        sys.exit(f"headroom: no corner '{args.corner}' (corners: {', '.join(corners)})")
+    vdd = corners[args.corner]["vdd"]
+    tables = {d: load(Path(args.tables) / args.corner / f"{d}.csv") for d in ("sg13_lv_nmos", "sg13_lv_pmos")}
+    op = {k: point(tables[v["dev"]], v["j"], v["l"], v["vsb"]) for k, v in DESIGN.items()}
+    for k, v in op.items():
+        print(f"{k:9s} j = {DESIGN[k]['j']:6.1f} uA/um  L = {DESIGN[k]['l']} um: V_GS = {v['vgs_v']:.3f} V, "
+              f"V_th = {v['vth_v']:.3f} V, V_dsat = {v['vdsat_v']:.3f} V, gm/ID = {v['gm_id_per_v']:.1f} /V")
+    v_tail = op["tail"]["vdsat_v"] + SOURCE_SWING_V + 0.05
+    vcm = op["pair"]["vgs_v"] + v_tail
+    checks = [
+        ("pair: gate peak - V_th <= drain trough", vcm + GATE_PEAK - op["pair"]["vth_v"],
+         vdd - LOAD_DROP_V - DRAIN_PEAK),
+        ("follower: source trough >= V_dsat(sink) + 0.05", op["sink"]["vdsat_v"] + 0.05,
+         vdd - op["follower"]["vgs_v"] - OUT_PEAK),
+        ("VCM: V_sd,sat + 0.05 <= VDD - VCM", op["vcm_src"]["vdsat_v"] + 0.05, vdd - vcm),
+    ]
+    print(f"corner {args.corner}: VDD = {vdd} V, V_tail = V_dsat + swing + 0.05 = {v_tail:.3f} V, "
+          f"VCM = {vcm:.3f} V, I R_L = {LOAD_DROP_V:.3f} V")
+    bad = 0
+    for name, lhs, rhs in checks:
+        ok = lhs <= rhs
+        bad += not ok
+        print(f"{'holds' if ok else 'FAILS'}: {name}: {lhs:.3f} <= {rhs:.3f} (margin {rhs - lhs:+.3f} V)")
+    sys.exit(1 if bad else 0)
+
+
+if __name__ == "__main__":
+    main()
