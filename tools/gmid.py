@@ -24,7 +24,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 OSDI = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 
-LENGTHS_UM = [0.13, 0.18, 0.26, 0.5, 1.0]
+LENGTHS_UM = [0.13, 0.18, 0.26, 0.3, 0.5, 1.0]
 W_UM, NG = 10.0, 2
 VGS_STEP = 0.01
 VGS_MAX = 1.32

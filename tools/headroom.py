@@ -5,10 +5,11 @@
 
 At the signal peaks of a 500 mVppd input (+-125 mV a gate, +-180 mV a drain, +-150 mV an output):
   pair:     VCM + 0.125 - V_th(pair) <= VDD - I R_L - 0.18       (no triode at the peak)
-            V_tail >= V_dsat(tail) + source swing                 (tail in saturation)
+            I R_L >= 2 x 0.18                                      (load drop, architecture Blocks)
+            (with sinks as tails, also V_tail >= V_dsat(tail) + source swing; the tails are rppd here)
   follower: VDD - V_GS(follower) - 0.15 >= V_dsat(sink) + 0.05
   VCM:      VDD - VCM >= V_sd,sat(PMOS source) + 0.05
-with VCM = V_GS(pair) + V_tail. The operating points below are the design's (current density,
+with VCM = V_GS(pair) + V_tail, V_tail = I R_tail. The operating points below are the design's (current density,
 L, V_SB); V_GS, V_th and V_dsat come from the tables. Exit 1 if a table is missing.
 """
 import argparse
@@ -19,16 +20,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The design's operating points: (current density uA/um, L um, V_SB V). Kept equal to the blocks.
+# The design's operating points: (current density uA/um, L um, V_SB V), as sized in the blocks
+# (ip/imapi_amp.sp, imapi_sf.sp, imapi_bias.sp, imapi_vcm.sp; their comments give the same numbers).
+I_SIDE = 2.46e-3                    # pair current a side
 DESIGN = {
-    "pair":      {"dev": "sg13_lv_nmos", "j": 2500 / 32, "l": 0.13, "vsb": 0.3},
-    "tail":      {"dev": "sg13_lv_nmos", "j": 10.0, "l": 0.5, "vsb": 0.0},
-    "follower":  {"dev": "sg13_lv_nmos", "j": 1600 / 40, "l": 0.13, "vsb": 0.5},
-    "sink":      {"dev": "sg13_lv_nmos", "j": 10.0, "l": 0.5, "vsb": 0.0},
-    "vcm_src":   {"dev": "sg13_lv_pmos", "j": 10.0, "l": 0.5, "vsb": 0.0},
+    "pair":      {"dev": "sg13_lv_nmos", "j": 2460 / 36, "l": 0.13, "vsb": 0.0},   # 36 um, 2 um fingers
+    "follower":  {"dev": "sg13_lv_nmos", "j": 1170 / 72, "l": 0.13, "vsb": 0.5},   # 72 um, source near 0.5 V
+    "sink":      {"dev": "sg13_lv_nmos", "j": 100 / 2, "l": 0.26, "vsb": 0.0},     # bias unit 2 um at 100 uA
+    "vcm_src":   {"dev": "sg13_lv_pmos", "j": 1800 / 1000, "l": 0.3, "vsb": 0.0},  # VCM's PMOS source
 }
-LOAD_DROP_V = 2.5e-3 * 176          # I R_L of one pair side
-SOURCE_SWING_V = 0.083              # each pair source follows its gate by gm Rs / (1 + gm Rs)
+R_TAIL = 30.0                       # split rppd tails: V_tail = I R_tail, no saturation to keep
+R_LOAD = 143.0
+LOAD_DROP_V = I_SIDE * R_LOAD       # I R_L of one pair side
+SOURCE_SWING_V = 0.083              # each pair source follows its gate by gm Rs / (1 + gm Rs) at most
 GATE_PEAK, DRAIN_PEAK, OUT_PEAK = 0.125, 0.18, 0.15
 
 
@@ -65,7 +69,7 @@ def main():
     for k, v in op.items():
         print(f"{k:9s} j = {DESIGN[k]['j']:6.1f} uA/um  L = {DESIGN[k]['l']} um: V_GS = {v['vgs_v']:.3f} V, "
               f"V_th = {v['vth_v']:.3f} V, V_dsat = {v['vdsat_v']:.3f} V, gm/ID = {v['gm_id_per_v']:.1f} /V")
-    v_tail = op["tail"]["vdsat_v"] + SOURCE_SWING_V + 0.05
+    v_tail = I_SIDE * R_TAIL
     vcm = op["pair"]["vgs_v"] + v_tail
     checks = [
         ("pair: gate peak - V_th <= drain trough", vcm + GATE_PEAK - op["pair"]["vth_v"],
@@ -73,8 +77,9 @@ def main():
         ("follower: source trough >= V_dsat(sink) + 0.05", op["sink"]["vdsat_v"] + 0.05,
          vdd - op["follower"]["vgs_v"] - OUT_PEAK),
         ("VCM: V_sd,sat + 0.05 <= VDD - VCM", op["vcm_src"]["vdsat_v"] + 0.05, vdd - vcm),
+        ("pair: load drop >= 2 x drain swing", 2 * DRAIN_PEAK, LOAD_DROP_V),
     ]
-    print(f"corner {args.corner}: VDD = {vdd} V, V_tail = V_dsat + swing + 0.05 = {v_tail:.3f} V, "
+    print(f"corner {args.corner}: VDD = {vdd} V, V_tail = I R_tail = {v_tail:.3f} V (rppd tails), "
           f"VCM = {vcm:.3f} V, I R_L = {LOAD_DROP_V:.3f} V")
     bad = 0
     for name, lhs, rhs in checks:

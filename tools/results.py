@@ -72,9 +72,11 @@ def main():
     if not report.exists():
         fail(f"{report} is missing")
     verdict = json.loads(report.read_text()).get("verdict", "unknown")
+    # the locked rows of the specification, then the project's own rows of signoff/imapi.toml
     limits = tomllib.loads((ROOT / "signoff" / "imapi.limits.toml").read_text())["spec"]
-    if len(limits) != len(rows):
-        fail(f"the table has {len(rows)} rows, the locked limits {len(limits)}")
+    own = tomllib.loads((ROOT / "signoff" / "imapi.toml").read_text()).get("spec", [])
+    by_about = {l["about"]: dict(l, own=False) for l in limits}
+    by_about.update({l["about"]: dict(l, own=True) for l in own})
     pend = pending_keys()
 
     spec = ROOT / "spec"
@@ -92,9 +94,12 @@ def main():
 
     out = [BEGIN, "", f"Made by {made_by}; the table itself is spec/table.md.", "",
            "| row | limit | worst | at | state |", "|---|---|---|---|---|"]
-    for lim, row in zip(limits, rows):
-        name = lim["name"]
-        key = f"imapi:spec:{name}"
+    for row in rows:
+        lim = by_about.get(row["Row"].replace("\\|", "|"))
+        if lim is None:
+            fail(f"the table's row '{row['Row']}' is in neither limits file")
+        name = lim["name"] + (" (own row)" if lim["own"] else "")
+        key = f"imapi:spec:{lim['name']}"
         worst = f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "not measured"
         if lim.get("stretch"):
             state = "stretch: " + row["Status"]

@@ -1,0 +1,53 @@
+hd3: third harmonic of imapi_top for a 1 GHz sine of V_a = 500 mVppd
+* Each pad is a 50 ohm source through 1 uF; the EMFs are +-0.25 V in antiphase, so the
+* differential EMF is 1 Vppd and V_a (half of it) is 500 mVppd. Powered, 100 fF on each
+* output. The transient starts from the operating point and runs 3 ns to settle (every pole
+* of the chain is above 5 GHz) and 5 whole cycles after it, with a fixed 1 ps step ceiling.
+* Writes hd3.raw; benches/hd3_post.py takes the DFT over the last 5 cycles and prints
+* hd3_dbc (V(OUTP,OUTN)), hd3_p2_dbc (V(P2P,P2N)), hd3_op_dbc (V(OP,ON)), and the least
+* V_DS - V_dsat over the cycles of every device listed below (margin_NAME_v).
+.include ip/imapi_top.sp
+.include ip/imapi_core.sp
+
+* abstol 0.1 nA (default 1 pA): the 1 uF coupling capacitors turn the solver's rounding of
+* the pad voltage into current errors above 1 pA at ps steps ('timestep too small');
+* 0.1 nA is far below every current this bench reads.
+.options abstol=1e-10
+
+Vdd  vdd 0 {vdd}
+Iref vdd iref 100u
+VE1  e1 0 dc 0 sin(0  0.25 1g)
+RS1  e1 p1 50
+CC1  p1 padp 1u
+VE2  e2 0 dc 0 sin(0 -0.25 1g)
+RS2  e2 p2 50
+CC2  p2 padn 1u
+XDUT padp padn outp outn iref vdd 0 imapi_top
+CLP  outp 0 100f
+CLN  outn 0 100f
+
+.save v(e1) v(e2) v(outp) v(outn) v(xdut.p2p) v(xdut.p2n) v(xdut.op) v(xdut.on)
+
+* ---- The tails and sinks whose headroom the bench prints: one line a device. ----------
+* margin_NAME_v = min over the cycles of abs(V_DS) - abs(V_dsat); NAME is the instance path
+* below xdut (and xc) with dots as underscores (xdut.xc.xf.xsp -> margin_xf_xsp_v). Edit this
+* list when the blocks rename their devices; a device that is not in the netlist is reported
+* by the post and gives no figure (the other figures are unaffected). The pair's tails are
+* rppd now (no saturation to lose); the pair devices themselves answer the design review's
+* F2 (drain trough against gate peak), the follower sinks its F1, the VCM driver's PMOS
+* source its F3.
+.save @n.xdut.xc.xa.xm1.nsg13_lv_nmos[vds] @n.xdut.xc.xa.xm1.nsg13_lv_nmos[vdss]
+.save @n.xdut.xc.xa.xm2.nsg13_lv_nmos[vds] @n.xdut.xc.xa.xm2.nsg13_lv_nmos[vdss]
+.save @n.xdut.xc.xf.xsp.nsg13_lv_nmos[vds] @n.xdut.xc.xf.xsp.nsg13_lv_nmos[vdss]
+.save @n.xdut.xc.xf.xsn.nsg13_lv_nmos[vds] @n.xdut.xc.xf.xsn.nsg13_lv_nmos[vdss]
+.save @n.xdut.xv.xp3.nsg13_lv_pmos[vds] @n.xdut.xv.xp3.nsg13_lv_pmos[vdss]
+* ---------------------------------------------------------------------------------------
+
+.control
+tran 1p 8n 0 1p
+* resample every saved vector on the even 1 ps grid; linearize skips (with a warning) a
+* listed device that is not in the netlist, where 'write' alone would stop with an error
+linearize
+write hd3.raw
+.endc
+.end

@@ -1,0 +1,32 @@
+noise: output noise of imapi_top over its 100 MHz gain, 10 MHz to 14 GHz
+* The pads' 50 ohm source resistors are noisy (4kTR at the run's temperature); the EMFs
+* are noiseless. .noise of V(OUTP,OUTN); one .ac point gives H(100 MHz) = V(OUTP,OUTN)/V_a,
+* V_a = (E1 - E2)/2. Writes noise.raw and noise_ac.raw; benches/noise_post.py integrates
+* the density over exactly 10 MHz to 14 GHz and prints vn_in_mvrms. The kit's rppd makes
+* its own 4kTR thermal noise (checked in a one-resistor .noise deck), so no resistor needs
+* an added noise source. Default solver: KLU breaks .noise.
+.include ip/imapi_top.sp
+.include ip/imapi_core.sp
+
+Vdd  vdd 0 {vdd}
+Iref vdd iref 100u
+VE1  e1 0 dc 0 ac 1
+RS1  e1 p1 50
+CC1  p1 padp 1u
+VE2  e2 0 dc 0 ac -1
+RS2  e2 p2 50
+CC2  p2 padn 1u
+XDUT padp padn outp outn iref vdd 0 imapi_top
+CLP  outp 0 100f
+CLN  outn 0 100f
+
+* no .save: with one, ngspice saves nothing for .noise and skips it
+.control
+ac lin 1 100meg 100meg
+write noise_ac.raw v(e1) v(e2) v(outp) v(outn)
+* 100 points a decade from 10 MHz; the sweep runs past 14 GHz and the post cuts it there
+noise v(outp,outn) VE1 dec 100 10meg 20g
+setplot noise1
+write noise.raw onoise_spectrum
+.endc
+.end

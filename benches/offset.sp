@@ -1,0 +1,33 @@
+offset: input-referred DC offset of imapi_top, one mismatch sample a run
+* Sources at rest (50 ohm through 1 uF, EMF 0). vos_mv = abs(V(OUTP,OUTN)) at the operating
+* point over this sample's abs(H(100 MHz)), H = V(OUTP,OUTN)/V_a, V_a = (E1 - E2)/2 of the
+* one .ac point (EMFs +1 and -1 there). Also prints the output offset itself.
+.include ip/imapi_top.sp
+.include ip/imapi_core.sp
+
+Vdd  vdd 0 {vdd}
+Iref vdd iref 100u
+VE1  e1 0 dc 0 ac 1
+RS1  e1 p1 50
+CC1  p1 padp 1u
+VE2  e2 0 dc 0 ac -1
+RS2  e2 p2 50
+CC2  p2 padn 1u
+XDUT padp padn outp outn iref vdd 0 imapi_top
+CLP  outp 0 100f
+CLN  outn 0 100f
+
+.save v(e1) v(e2) v(outp) v(outn)
+.control
+op
+let vout = v(outp) - v(outn)
+set vout_v = $&vout
+ac lin 1 100meg 100meg
+let hmag = mag((v(outp) - v(outn)) / ((v(e1) - v(e2)) / 2))
+let vos_out_mv = abs($vout_v) * 1e3
+let vos_mv = vos_out_mv / hmag
+echo "vos_out_mv = $&vos_out_mv"
+echo "h100_vv = $&hmag"
+echo "vos_mv = $&vos_mv"
+.endc
+.end

@@ -1,0 +1,110 @@
+"""S-parameters from port voltages, and Touchstone files through scikit-rf.
+
+Each port k is a source of EMF E_k behind the reference impedance Z0; its reference plane
+is the node p_k after that impedance. With port k driven and every other EMF zero, the
+incident wave at port k is E_k/2 (in volts, into Z0), so
+
+    S_kk = 2 V(p_k) / E_k - 1,      S_jk = 2 V(p_j) / E_k   (j != k).
+
+One .ac run a driven port gives one column of S.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class PortSwapError(Exception):
+    """The runs do not drive the ports they claim to, or a port is wired to the wrong pad."""
+
+
+@dataclass
+class PortRun:
+    """One .ac run: which port it claims to drive, and each port's EMF and voltage."""
+
+    driven: int                 # index of the driven port, 0-based
+    emf: list[np.ndarray]       # E_j(f) for every port j
+    v: list[np.ndarray]         # V(p_j)(f) for every port j
+    label: str = ""
+
+
+def check_drive(run: PortRun, names: list[str]) -> None:
+    """The run must drive its own port and no other: exchanged run data is reported."""
+    amp = [float(np.max(np.abs(e))) for e in run.emf]
+    k = run.driven
+    live = [j for j, a in enumerate(amp) if a > 0]
+    if live != [k]:
+        drives = ", ".join(names[j] for j in live) or "no port"
+        raise PortSwapError(
+            f"{run.label or 'run'}: claims to drive {names[k]} but drives {drives}: "
+            "the pad data are exchanged"
+        )
+
+
+def check_wiring(v_port: np.ndarray, v_own_pad: np.ndarray, v_other_pad: np.ndarray,
+                 port: str, pad: str, other: str) -> None:
+    """At the lowest frequency the port node must follow its own pad (the 1 uF between
+    them is a short there), not the other pad: a port wired to the wrong pad is reported."""
+    d_own = abs(v_port[0] - v_own_pad[0])
+    d_other = abs(v_port[0] - v_other_pad[0])
+    if not d_own < d_other:
+        raise PortSwapError(
+            f"port {port} follows {other}, not {pad} (|V-V({pad})| = {d_own:.3g}, "
+            f"|V-V({other})| = {d_other:.3g}): the pads are exchanged"
+        )
+
+
+def s_matrix(runs: list[PortRun], names: list[str]) -> np.ndarray:
+    """S (nf, n, n) from one run per port, each checked for the port it drives."""
+    n = len(names)
+    if sorted(r.driven for r in runs) != list(range(n)):
+        raise PortSwapError(
+            f"need one run driving each of {', '.join(names)}; got runs driving "
+            f"{', '.join(names[r.driven] for r in runs)}"
+        )
+    nf = len(runs[0].v[0])
+    s = np.zeros((nf, n, n), dtype=complex)
+    for r in runs:
+        check_drive(r, names)
+        k = r.driven
+        ek = np.asarray(r.emf[k], dtype=complex)
+        for j in range(n):
+            s[:, j, k] = 2 * np.asarray(r.v[j], dtype=complex) / ek - (1.0 if j == k else 0.0)
+    return s
+
+
+def db(x) -> np.ndarray:
+    return 20 * np.log10(np.abs(x))
+
+
+def max_db(f, sjk, f1: float, f2: float) -> tuple[float, float]:
+    """Worst (largest) abs(S) in dB over f1 <= f <= f2, and the frequency where it occurs.
+
+    The grid points inside the band count, and so do the band edges: a band edge that is
+    not a grid point is interpolated (dB linear in log f). A sweep that does not reach both
+    edges is an error.
+    """
+    f = np.real(np.asarray(f)).astype(float)
+    d_all = db(np.asarray(sjk))
+    if f[0] > f1 * (1 + 1e-9) or f[-1] < f2 * (1 - 1e-9):
+        raise ValueError(f"the sweep {f[0]:g} to {f[-1]:g} Hz does not cover {f1:g} to {f2:g} Hz")
+    band = (f >= f1 * (1 - 1e-9)) & (f <= f2 * (1 + 1e-9))
+    edges = np.array([f1, f2])
+    fs = np.concatenate((f[band], edges))
+    ds = np.concatenate((d_all[band], np.interp(np.log(edges), np.log(f), d_all)))
+    i = int(np.argmax(ds))
+    return float(ds[i]), float(fs[i])
+
+
+def write_touchstone(path: str, f, s, z0: float = 50.0, name: str = "imapi",
+                     comments: str = "") -> str:
+    """Write S (nf, n, n) as a Touchstone file through scikit-rf; returns the file written."""
+    import skrf
+
+    freq = skrf.Frequency.from_f(np.real(np.asarray(f)).astype(float), unit="hz")
+    net = skrf.Network(frequency=freq, s=np.asarray(s), z0=z0, name=name, comments=comments)
+    stem = path[:-4] if path.lower().endswith(f".s{s.shape[1]}p") else path
+    net.write_touchstone(stem, form="db")
+    return f"{stem}.s{s.shape[1]}p"

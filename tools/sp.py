@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""S-parameters of imapi's pads at one corner, as Touchstone (make sp).
+
+    python tools/sp.py --corner tt [--temp 27] [--out build/sp]
+
+Runs the sparam bench through `signoff sim` at the corner (and temperature, if given), then copies
+the 2-port that the bench's post script wrote through scikit-rf (imapi.s2p in the run folder) to
+OUT/imapi_CORNER[_TEMPC].s2p. A wrong corner, a failed run or a missing Touchstone file is an error.
+"""
+import argparse
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/imapi.toml"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", type=float)
+    ap.add_argument("--out", default="build/sp")
+    args = ap.parse_args()
+    corners = [c["name"] for c in tomllib.loads((ROOT / "signoff" / "imapi.limits.toml").read_text())["corner"]]
+    if args.corner not in corners:
+        sys.exit(f"sp: no corner '{args.corner}' (corners: {', '.join(corners)})")
+    cmd = ["signoff", "sim", CONFIG, "sparam", "--corner", args.corner]
+    if args.temp is not None:
+        cmd += ["--at", f"temp={args.temp:g}"]
+    runs = ROOT / "build" / "signoff" / "imapi.sim.sparam"
+    if runs.exists():
+        shutil.rmtree(runs)             # a stale Touchstone file must not stand in for this run
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(proc.stdout)
+    sys.stderr.write(proc.stderr)
+    if proc.returncode != 0:
+        sys.exit(f"sp: {' '.join(cmd)} failed")
+    found = sorted(runs.rglob("imapi.s2p"))
+    if len(found) != 1:
+        sys.exit(f"sp: expected one imapi.s2p under {runs}, found {len(found)}")
+    out = ROOT / args.out
+    out.mkdir(parents=True, exist_ok=True)
+    name = f"imapi_{args.corner}" + (f"_{args.temp:g}C" if args.temp is not None else "") + ".s2p"
+    shutil.copy(found[0], out / name)
+    print(f"sp: wrote {out / name}")
+
+
+if __name__ == "__main__":
+    main()

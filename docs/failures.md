@@ -2,3 +2,107 @@
 
 Each first cut that missed, with its cause and its fix. Newest last. Figures name the run that made them.
 
+## Headroom of the first operating points (make headroom, ss_cold)
+
+The first check of the architecture's headroom inequality on the ss_cold tables, before any block
+was sized, with the plan's first operating points (pair at 78 uA/um, L = 0.13 um; sinks at
+10 uA/um, L = 0.5 um; follower at 40 uA/um; VCM's PMOS source at 10 uA/um), failed all three
+parts: the pair's V_GS is 0.85 V there, so VCM would be 1.14 V, above VDD; the follower's source
+trough sat 0.05 V short of its sink's saturation; the VCM source had no V_SD left. Cause: the
+lv NMOS carries only about 30 uA/um at V_GS = 0.7 V at ss_cold, and the PMOS far less. Fix: the
+pair runs at a lower current density (a wider device), the tail headroom is small, and the VCM
+source is a wide, low-density PMOS; the check is run again on the sized blocks (design notes).
+
+## ESD stage, first cut: one hv device of 100 fingers a side (esd bench, tt)
+
+An sg13_hv_nmos and an sg13_hv_pmos of ng = 100 in one instance each reached 12.6 V at the pair
+gates for +1 A. Cause: the kit's non-RF hv cards (sg13g2_hv_nmos_psp, sg13g2_hv_pmos_psp) keep the
+bulk and well resistances rbulko = 0.002 ng/w and rwello on, which grow with ng in one instance.
+Fix tried: ng = 2, m = 50 (the same 100 fingers as 50 parallel copies): 10.6 V. Still far over
++3.0 V (next note).
+
+## ESD stage, second cut: ng = 2, m = 50 a device (esd bench, tt)
+
++1 A gave 10.6 V at the gates and -1 A gave -9.2 V (tt; 11.8 / -9.7 V at ss_cold). Cause: the
+same hv cards keep the junction series resistances rjunso = rjundo = 5000 l/w on (the lv cards and
+the RF switch turn theirs off with rfmode = 0); with l at its least (0.45 um NMOS, 0.40 um PMOS)
+a 100 um device has 30 to 45 ohm in series with its drain diode, and resistance times junction
+capacitance stays near 1500 ohm fF whatever the finger split. One +-1 A event across two such
+stages in parallel leaves the pad several volts above V(VDD) (the hv NMOS breaks down near 10 V
+in the model). The review's picture of the junction (finding F7: 1.0 V, linear above ng m IMAX,
+about 10 ohm over the finger count) does not hold for these cards. Stage 2 carries 57 % of the
+current, not 20 to 35 %, because the inductor's 0.65 ohm is small beside the stages' resistance.
+Not fixed: see the third note.
+
+## ESD stage, third attempt: width against the gate limit (scratch trade study, tt)
+
+Scaling both hv devices of every stage by k (the stage capacitance by k): k = 1, 81 fF, 10.6 V;
+k = 3, about 240 fF, 5.9 V; k = 10, about 810 fF, 3.26 V; k = 30, about 2.4 pF, 2.36 V. Meeting
++3.0 V takes more than ten times the architecture's 90 fF a stage. By the Bode-Fano bound for a
+50 ohm port, |S11| <= -10 dB from DC to 12 GHz allows at most about 0.7 pF of shunt capacitance
+behind a single section, and the pi network cannot carry ten times its budget; the S11 rows would
+fail first. Analysis and the three attempts above put the ESD rows out of reach with the
+specification's sg13_hv MOS stages under this kit's hv model cards. Kept at the 90 fF budget
+(S11 met) and listed in signoff/pending with the best figure.
+
+## Pad model, first cut: a floating eddy-current loop (sparam bench, tt)
+
+The eddy-current term was first a shorted loop (L_eddy with its resistance) coupled to L_S and
+connected to nothing else: ngspice found the matrix singular, as the loop had no DC path to any
+node. Fix: one end of the loop is tied to VSS (it carries no current there).
+
+## VCM driver, first cut: sinks from a stale bias unit (vcmz bench, tt)
+
+VCM came out at 1.14 V and the driver drew 4.7 mA: its sinks were scaled from the first
+placeholder bias unit (w = 10 um, l = 0.5 um at 100 uA) while the bias block had moved to
+w = 2 um, l = 0.26 um, which carries the same 100 uA in a fifth of the width, so every sink ran
+at about four times its current. Fix: each sink is k fingers of the bias unit as imapi_bias
+defines it.
+
+## Pair, first cut: too wide for the P2 budget (scratch chain deck, tt)
+
+A 40 um pair put 65 fF on each P2 (Cgd about 21 fF times 1 + 1.4 for the Miller effect, plus
+Cgs over 1 + gm R_s), over the 50 to 60 fF the pi network allows. Fix: 36 um in 18 fingers
+(60 fF).
+
+## Pair, second cut: a true differential pair on current tails (scratch chain deck, tt)
+
+With ideal current tails and all the degeneration in the resistor between the sources, HD3 was
+-40.7 dBc at +3.4 dB, and sinks as tails would cost about 0.22 V of headroom (V_dsat plus the
+source swing) that ss_cold does not have. Fix: split rppd tails of 30 ohm (0.074 V) carrying
+most of the degeneration, a pseudo-differential pair whose two halves' square-law terms cancel
+in the difference: about 4 dB lower HD3 at the same gain.
+
+## Followers, first cut: sinks in triode at ss_cold (hd3 bench, ss_cold)
+
+A 40 um follower at 1.6 mA needed V_GS = 0.76 V at ss_cold (body effect, -40 C), which left its
+sink in triode at each negative output peak: -38.9 dBc for the chain. Fix: 72 um at 1.17 mA
+(V_GS 0.69 V): -41.4 dBc.
+
+## Chain, first cut: 9 GHz without a zero (ac bench, tt)
+
+The pair's drain pole and the follower left the chain at 9.0 GHz at tt (12.7 GHz from P2 to the
+drains). Fix: a 700 fF cap_cmim across each 30 ohm tail puts a zero near 8 GHz that fades the
+degeneration at the drain pole: 11.5 GHz, with no peaking at any corner.
+
+## Benches: 'timestep too small' in every transient of imapi_top (hd3, esd, power benches)
+
+Cause: the ideal 1 uF coupling capacitors turn the solver's rounding of the pad voltage (about
+1e-16 V) into current errors of C/h times that, above the default abstol of 1 pA at
+picosecond steps. Fix: `.options abstol=1e-10` in the transient decks (0.1 nA, far below any
+current they read).
+
+## Benches: .noise silently not run (noise bench)
+
+With a `.save` line in the deck, ngspice saved nothing for the noise analysis and said 'no data
+saved for Noise analysis; analysis not run'. Fix: the noise deck has no `.save`; and as a
+decade .noise sweep stops short of its end frequency, it sweeps to 20 GHz and the post
+integrates over exactly 10 MHz to 14 GHz with interpolated band edges.
+
+## Benches: a renamed device voided the hd3 run
+
+`write` with a saved device vector that is not in the netlist stops with an error, so the
+placeholder's tail names voided the whole run once the pair lost its sink tails. Fix:
+`linearize` before `write` and the post names any listed device it does not find; the device
+list names the present devices.
+
