@@ -1,0 +1,75 @@
+# imapi design notes
+
+How the first cut was sized, and the checks made before and after. Each block's file carries the
+reason for each device's size; this page gathers what crosses blocks. Figures name their run.
+
+## gm/ID tables
+
+`make tables` (tools/gmid.py) sweeps sg13_lv_nmos and sg13_lv_pmos at each locked corner: V_GS from
+0 to 1.32 V at |V_DS| = 0.6 V, L of 0.13, 0.18, 0.26, 0.3, 0.5 and 1 um, V_SB of 0, 0.3 and 0.5 V
+(NMOS), W = 10 um in two fingers; per-um current, gm/ID, V_th, V_dsat and capacitances, with the
+gate capacitance counted as cgg + cgsol + cgdol (the overlaps are about 1 fF/um and dominate the
+gate at L = 0.13 um). It also writes the sg13_hv junctions (drain swept -1.5 to 3.3 V, G = S = B = 0)
+per finger, which showed the ESD problem below before any stage was simulated in the chain: ten
+2 um fingers of hv PMOS carry under 1 mA a finger at 3.3 V.
+
+What the tables said that set the design (ss_cold unless noted):
+- the lv NMOS carries only about 30 uA/um at V_GS = 0.70 V at ss_cold (L = 0.13 um), and the
+  PMOS far less: a pair at the plan's current density would need V_GS = 0.85 V;
+- the gate of an L = 0.13 um NMOS is about 1.45 fF/um, of which Cgd is about 0.5 fF/um: a
+  wide pair costs P2 its S11 budget through Cgd times 1 + A;
+- a sink at 50 uA/um and L = 0.26 um needs V_dsat of about 0.23 V by the model's V_dsat.
+
+## Headroom: the architecture's stacked inequality (make headroom)
+
+`python3 tools/headroom.py --corner CORNER` evaluates, on the tables of that corner, at the
+operating points written at its top: the pair's gate peak minus V_th against its drain trough;
+the follower's source trough against its sink's V_dsat + 0.05 V; VDD - VCM against the VCM
+source's V_sd,sat + 0.05 V; and the load drop against twice the drain swing.
+
+**Before sizing** (the plan's first operating points: pair 78 uA/um, sinks as tails at 10 uA/um and
+L = 0.5 um, follower 40 uA/um, VCM source 10 uA/um), at ss_cold all three parts failed: the pair's
+V_GS was 0.85 V, VCM 1.14 V (above VDD), the follower's source trough 0.05 V short of its sink's
+saturation, the VCM source without any V_SD. That run is the first note of the design failures.
+It set the three choices that followed: split rppd tails of 30 ohm (0.074 V, against about
+0.22 V for a sink at V_dsat plus the source swing), a pair at about 68 uA/um with most of its
+degeneration in the tails, and a low-density (1.8 uA/um) wide PMOS as the VCM driver's source.
+
+**On the sized blocks** (tools/headroom.py as committed; the numbers are the blocks'):
+
+| corner | pair: gate peak - V_th vs drain trough | follower sink | VDD - VCM vs V_sd,sat + 0.05 | load drop vs 2 x 0.18 V |
+|---|---|---|---|---|
+| ss_cold | 0.495 <= 0.548 V, holds (+53 mV) | 0.280 vs 0.239 V, fails (-41 mV) | 0.177 <= 0.207 V, holds | 0.352 vs 0.360 V, fails (-8 mV) |
+| tt | holds (+182 mV) | holds (+131 mV) | holds (+202 mV) | fails (-8 mV) |
+| ss_hot | holds (+46 mV) | fails (-49 mV) | holds (+20 mV) | fails (-8 mV) |
+| ff_cold | holds (+304 mV) | holds (+303 mV) | holds (+377 mV) | fails (-8 mV) |
+
+The follower sinks sit at their V_dsat at the negative output peak at ss_cold and ss_hot by the
+tables' V_dsat (0.23 V at 50 uA/um, L = 0.26 um); the hd3 bench, which reads the device's own
+V_DS - V_dsat over the cycle, gives about 0 V there. The load drop is 8 mV short of twice the
+nominal drain swing. Both are what the next issue (the corners) must move: wider, lower-density
+sinks cost output capacitance, and a larger load costs the drain pole.
+
+## Gain, bandwidth and the P2 budget
+
+The pair (36 um, 2.46 mA a side, gm/ID 6.5 at tt) puts about 60 fF on each P2; with stage 2
+(about 81 fF) and the termination, P2 carries about 150 fF and the pad about 120 fF. The pi
+network (L = 0.50 nH net, from the specification's f_m formula at f_m = 15.4 GHz; the pad
+model's file gives the arithmetic) keeps S11 near -21 dB at tt and its own bandwidth to P2 near
+24 GHz. The chain's gain is split pair +2.8 dB, coupling -0.4 dB, followers -1.5 dB; a 700 fF
+cap_cmim across each 30 ohm tail places a zero near 8 GHz that lifts the chain from 9.0 to about
+11.5 GHz at tt without peaking.
+
+## ESD: the kit's hv cards and the specification's rows
+
+The specification fixes each stage as an sg13_hv NMOS (G = VSS) and an sg13_hv PMOS (G = VDD)
+conducting through their drain junctions. In this kit the non-RF hv cards keep the bulk network
+on: RJUNDO = 5000 l/W in series with the drain junction, and RWELL = 0.001 to 0.002 ng/W. With l
+at its least, a device's forward resistance times its junction capacitance is fixed, about
+1500 ohm fF (PMOS) and 3100 ohm fF (NMOS). At the architecture's 90 fF a stage the stages have
+tens of ohms, and 1 A leaves the pair gates near +10.6 V and -9.2 V at tt. Meeting +3.0 V took
+about ten times the capacitance (scratch trade study, tt: 810 fF a stage, 3.26 V), while the
+Bode-Fano bound for a 50 ohm port allows at most about 0.7 pF of shunt capacitance for
+|S11| <= -10 dB up to 12 GHz. The ESD rows and the S11 rows cannot both be met with these devices
+under this kit's models; S11 is kept and the ESD rows stand pending with their figures (design
+failures, three ESD notes).
