@@ -33,16 +33,17 @@ V_GS was 0.85 V, VCM 1.14 V (above VDD), the follower's source trough 0.05 V sho
 saturation, the VCM source without any V_SD. That run is the first note of the design failures.
 It set the three choices that followed: split rppd tails of 30 ohm (0.074 V, against about
 0.22 V for a sink at V_dsat plus the source swing), a pair at about 68 uA/um with most of its
-degeneration in the tails, and a low-density (1.8 uA/um) wide PMOS as the VCM driver's source.
+degeneration in the tails, and a low-density (about 2 uA/um) wide PMOS as the VCM driver's source.
 
-**On the sized blocks** (tools/headroom.py as committed; the numbers are the blocks'):
+**On the sized blocks** (`python3 tools/headroom.py --corner C`, the script as committed with this
+page, whose operating points are the blocks' own, the VCM source at 1.75 mA in 900 um):
 
 | corner | pair: gate peak - V_th vs drain trough | follower sink | VDD - VCM vs V_sd,sat + 0.05 | load drop vs 2 x 0.18 V |
 |---|---|---|---|---|
-| ss_cold | 0.495 <= 0.548 V, holds (+53 mV) | 0.280 vs 0.239 V, fails (-41 mV) | 0.177 <= 0.207 V, holds | 0.352 vs 0.360 V, fails (-8 mV) |
-| tt | holds (+182 mV) | holds (+131 mV) | holds (+202 mV) | fails (-8 mV) |
-| ss_hot | holds (+46 mV) | fails (-49 mV) | holds (+20 mV) | fails (-8 mV) |
-| ff_cold | holds (+304 mV) | holds (+303 mV) | holds (+377 mV) | fails (-8 mV) |
+| ss_cold | 0.495 <= 0.548 V, holds (+53 mV) | 0.280 vs 0.239 V, fails (-41 mV) | 0.179 <= 0.207 V, holds (+28 mV) | 0.352 vs 0.360 V, fails (-8 mV) |
+| tt | holds (+182 mV) | holds (+131 mV) | holds (+199 mV) | fails (-8 mV) |
+| ss_hot | holds (+46 mV) | fails (-49 mV) | holds (+17 mV) | fails (-8 mV) |
+| ff_cold | holds (+304 mV) | holds (+303 mV) | holds (+375 mV) | fails (-8 mV) |
 
 The follower sinks sit at their V_dsat at the negative output peak at ss_cold and ss_hot by the
 tables' V_dsat (0.23 V at 50 uA/um, L = 0.26 um); the hd3 bench, which reads the device's own
@@ -73,3 +74,20 @@ Bode-Fano bound for a 50 ohm port allows at most about 0.7 pF of shunt capacitan
 |S11| <= -10 dB up to 12 GHz. The ESD rows and the S11 rows cannot both be met with these devices
 under this kit's models; S11 is kept and the ESD rows stand pending with their figures (design
 failures, three ESD notes).
+
+## VCM: a replica of the pair half in a loop
+
+The pair's tails are resistors, so its current follows VCM through R_tail + 1/gm, about 93 ohm: 10 mV
+of VCM is 4 % of the pair's current, and with it gain and HD3. The VCM driver therefore does not
+copy a voltage; a slow loop (crossover 14 to 26 MHz, 67 to 70 degrees of phase margin by a
+scratch loop-gain deck) sets the gate of a super source follower so that a four-finger replica
+of the pair half, gate on VCM and over its own tail's rppd geometry, carries exactly its share
+(544 uA, the pair's 136 uA a finger), its drain held where the pair's drains sit. The pair then
+runs at 2.42 to 2.49 mA a side over the four corners (scratch op deck, schematic). Above the
+loop the follower (output resistance 1/(gm1 gm2 R_x)) and a damped 10 pF decoupling branch hold
+abs(Z) to 16.3 ohm at worst (vcmz bench, pads open).
+
+Left for the corners issue: mismatch moves VCM by sigma 15.5 mV over 30 samples at tt (pair
+current sigma 5.7 %), and most of it is the driver's one-unit reference sink against the bias
+block's one-unit diode (sigma 5.8 % of current), not the replica (about 2.5 mV). No row reads it
+now (the coupling capacitors keep it out of the offset), but gain and HD3 at the slow corners do.

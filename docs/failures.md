@@ -106,3 +106,49 @@ placeholder's tail names voided the whole run once the pair lost its sink tails.
 `linearize` before `write` and the post names any listed device it does not find; the device
 list names the present devices.
 
+## VCM driver, second cut: an open-loop replica and level shifters (hd3, power benches, tt)
+
+Fitted to the sized pair, the open-loop chain (a diode-connected replica over a resistor, then a
+PMOS level shift to the follower's gate) set VCM 52 mV high at tt (+75 mV ff_cold, +21 mV
+ss_hot): with the pair on 30 ohm tails (dI/dVCM about 1/93 ohm) the pair drew 2.96 mA a side,
+5.9 mA against its 5 mA, and HD3 fell to -35.6 dBc at tt. Cause: the replica and the level-shift
+device sat at other V_DS than their originals (DIBL at L = 0.13 um is about 55 mV a volt), on a
+narrower rppd whose end resistance does not track the tail's. Fix: a slow loop around a
+four-finger replica of the pair half, gate on VCM, over its own tail's rppd geometry (two strings
+of nine), whose current is compared with a mirrored reference at the pair's drain voltage; VCM
+then holds the pair within 2.42 to 2.49 mA a side at all four corners.
+
+## VCM driver, loop with a plain PMOS mirror (scratch op deck, ss_cold and ff_cold)
+
+The pair current read +5.4 % at ss_cold and -5.4 % at ff_cold: the mirror's input V_SD follows
+VDD (the pair's load drop) while its output's follows NBIAS, up to 0.35 V apart over 1.08 to
+1.32 V. Fix: a cascode (XPC) that holds the copy's drain near the replica's, and source rppd in
+both mirror devices.
+
+## VCM driver, level shift by a resistor (scratch op deck, ss_cold and ff_cold)
+
+A resistor level shift for the sensing PMOS's gate put a bias-unit current into the sensed sum,
+and that unit's drain moves with VDD (about 7 %): 1.3 % in the replica current. Fix: an NMOS
+follower drives that gate, so no bias current enters the sum. A PMOS diode as the cascode's gate
+did not track the pair's resistive load drop either (+8 % pair current at ss_cold); the gate is
+now taken from that follower.
+
+## VCM driver, cascode gate on the follower's output (vcmz bench and loop-gain deck, ss_hot)
+
+The cascode's 1.5 pF gate, tied straight to the follower output, moved with the signal and cut
+the loop's phase margin to about 50 degrees; VCM's impedance peaked at 23 ohm near 30 MHz at
+ss_hot with the sources lifted. Fix: an 18 kohm, 0.94 pF low-pass on that gate: 67 to 70 degrees
+at all four corners, worst abs(Z) 16.3 ohm (pads open).
+
+## VCM driver, second stage in triode (scratch op deck, tt)
+
+The second stage first drove the follower's gate directly at about 0.25 V, which left it in
+triode with a gain of about 5. Fix: its drain moved to 0.72 V with an NMOS follower down to the
+gate.
+
+## VCM driver, cascode n-well on its own source (hd3 bench, tt and ss_cold)
+
+With the cascode's n-well on its source, every hd3 transient stopped at its first step
+('timestep too small' on the VDD branch). Fix: the n-well on VDD, and the body effect that adds
+cancelled by a 50 mV shift (500 ohm at 100 uA) under the cascode's gate.
+
