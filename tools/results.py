@@ -101,12 +101,15 @@ def main():
         name = lim["name"] + (" (own row)" if lim["own"] else "")
         key = f"imapi:spec:{lim['name']}"
         worst = f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "not measured"
+        status = row["Status"].replace(" (stretch)", "")
         if lim.get("stretch"):
-            state = "stretch: " + row["Status"]
-        elif key in pend or row["Status"] != "met":
-            state = "pending" + (f" ({row['Status']})" if row["Status"] != "met" else "")
+            state = f"stretch, {status}"
+        elif key in pend:
+            state = f"pending ({status})"
+        elif status.startswith("met"):
+            state = status                      # 'met on the schematic' until the core is drawn
         else:
-            state = "met"
+            state = f"not met ({status}) and not pending"
         out.append(f"| {name} | {row['Limit']} {row['Unit']} | {worst} | {row['Where'] or '-'} | {state} |")
     out += ["", END]
 

@@ -1,0 +1,5 @@
+# The run behind spec/table.md and spec/values.csv
+
+Both files are written by signoff and copied here by tools/results.py; this note is written by the same script.
+
+Made by `signoff run signoff/imapi.toml` at commit 3c00f6d (with uncommitted changes), every locked corner, verdict OPEN.
