@@ -35,12 +35,13 @@ CLN  outn 0 100f
 * by the post and gives no figure (the other figures are unaffected). The pair's tails are
 * rppd now (no saturation to lose); the pair devices themselves answer the design review's
 * F2 (drain trough against gate peak), the follower sinks its F1, the VCM driver's PMOS
-* source its F3.
+* source and its follower's sink its F3.
 .save @n.xdut.xc.xa.xm1.nsg13_lv_nmos[vds] @n.xdut.xc.xa.xm1.nsg13_lv_nmos[vdss]
 .save @n.xdut.xc.xa.xm2.nsg13_lv_nmos[vds] @n.xdut.xc.xa.xm2.nsg13_lv_nmos[vdss]
 .save @n.xdut.xc.xf.xsp.nsg13_lv_nmos[vds] @n.xdut.xc.xf.xsp.nsg13_lv_nmos[vdss]
 .save @n.xdut.xc.xf.xsn.nsg13_lv_nmos[vds] @n.xdut.xc.xf.xsn.nsg13_lv_nmos[vdss]
 .save @n.xdut.xv.xp3.nsg13_lv_pmos[vds] @n.xdut.xv.xp3.nsg13_lv_pmos[vdss]
+.save @n.xdut.xv.xnx.nsg13_lv_nmos[vds] @n.xdut.xv.xnx.nsg13_lv_nmos[vdss]
 * ---------------------------------------------------------------------------------------
 
 .control
