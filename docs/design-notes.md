@@ -56,10 +56,12 @@ sinks cost output capacitance, and a larger load costs the drain pole.
 The pair (36 um, 2.46 mA a side, gm/ID 6.5 at tt) puts about 60 fF on each P2; with stage 2
 (about 81 fF) and the termination, P2 carries about 150 fF and the pad about 120 fF. The pi
 network (L = 0.50 nH net, from the specification's f_m formula at f_m = 15.4 GHz; the pad
-model's file gives the arithmetic) keeps S11 near -21 dB at tt and its own bandwidth to P2 near
-24 GHz. The chain's gain is split pair +2.8 dB, coupling -0.4 dB, followers -1.5 dB; a 700 fF
+model's file gives the arithmetic) keeps its own bandwidth to P2 near 24 GHz; S11 is worst near
+0.5 to 0.7 GHz, where the VCM driver's impedance peaks, not at 12 GHz. The chain's gain is split pair +2.8 dB, coupling -0.4 dB, followers -1.5 dB; a 700 fF
 cap_cmim across each 30 ohm tail places a zero near 8 GHz that lifts the chain from 9.0 to about
-11.5 GHz at tt without peaking.
+11.5 GHz at tt without peaking. imapi_top adds estimated wire loads (20 fF on each P2, 10 fF on each
+drain and output) until the core is drawn: with them the chain reads 10.3 GHz at tt and 9.70 GHz at
+ss_hot, S11 -18.3 dB at tt and -15.9 dB at ss_hot (signoff run at commit fe03bdc).
 
 ## ESD: the kit's hv cards and the specification's rows
 

@@ -4,17 +4,17 @@ Each finding of the design review of the plan (imapi design review, F1 to F10), 
 that covers it in this project, and its state. A run is a bench of `signoff/imapi.toml` in
 `signoff run signoff/imapi.toml` (every locked corner; spec/run.md names the commit). Margins
 and the other figures that are no row are in each bench's post.log of that run; the ones quoted
-here are from the run at commit 29c6078, schematic netlists.
+here are from the run at commit fe03bdc, schematic netlists with imapi_top's estimated wire loads.
 
 | finding | covered by | state |
 |---|---|---|
-| F1 DC-coupled follower stack does not fit 1.08 V at ss_cold | followers AC-coupled through 1.2 pF cap_cmim, gates biased at VDD through 800 kohm rhigh (imapi_sf); `make headroom`; gain and hd3 rows at ss_cold; the hd3 bench prints each sink's least V_DS - V_dsat | gain and hd3 met at every corner (hd3 -41.1 dBc at ss_cold); the follower sinks' margin is -2 mV at ss_cold and +4 mV at ss_hot at the negative output peak, and `make headroom` shows the sink 41 mV short at ss_cold by the tables: open for the corners issue |
+| F1 DC-coupled follower stack does not fit 1.08 V at ss_cold | followers AC-coupled through 1.2 pF cap_cmim, gates biased at VDD through 800 kohm rhigh (imapi_sf); `make headroom`; gain and hd3 rows at ss_cold; the hd3 bench prints each sink's least V_DS - V_dsat | gain and hd3 met at every corner (-41.2 dBc at ss_cold); the follower sinks' margin is -1.8 mV at ss_cold and +4.1 mV at ss_hot at the negative output peak, and `make headroom` shows the sink 41 mV short at ss_cold by the tables: open for the corners issue |
 | F2 pair tails and drains lose saturation at signal peaks | split rppd tails (no sink to saturate); `make headroom`; hd3 at ss_cold and ff_cold with the pair devices' least V_DS - V_dsat printed | met: pair margin +91 mV (ss_cold), +76 mV (ss_hot), +433 mV (ff_cold); hd3 met at every corner |
-| F3 VCM driver cannot reach VCM or hold 20 ohm as an NMOS follower | PMOS follower with its own PMOS source and an NMOS shunt, set by a loop around a replica of the pair half (imapi_vcm); the vcmz bench at every corner as the project's row vcm_impedance (pads open); S11 rows | met: worst abs(Z) 14.0 to 16.3 ohm (pads open), 10.9 to 12.5 ohm (pads on their sources); VDD - VCM 0.17 V at ss_cold; S11 met at every corner |
+| F3 VCM driver cannot reach VCM or hold 20 ohm as an NMOS follower | PMOS follower with its own PMOS source and an NMOS shunt, set by a loop around a replica of the pair half (imapi_vcm); the vcmz bench at every corner as the project's row vcm_impedance (pads open); S11 rows | met: worst abs(Z) 14.0 to 16.3 ohm (pads open), 10.9 to 12.5 ohm (pads on their sources); VDD - VCM 0.17 V at ss_cold (scratch op deck); the driver's PMOS source keeps +25 mV of V_DS - V_dsat at ss_hot, its follower's sink +230 mV; S11 met at every corner |
 | F4 S11 judged without the VCM driver | every bench instantiates imapi_top; the planted fault vcm_cap_only (tests/faults) leaves VCM on its capacitor alone and must fail s11_padp | met: the fault is caught (s11_padp -6.0 dB at tt with it) |
-| F5 tail noise and mismatch reach the input through the degeneration | noise row at every corner (ss_hot worst); offset row at every corner, 100 samples each | met: noise 0.329 mVrms at ss_hot; offset worst 6.6 mV (ff_cold) |
-| F6 the pair's own capacitance breaks its pole and the P2 budget | bandwidth row at every corner (ss_hot worst); S11 rows to 12 GHz | met on the schematic: 10.75 GHz at ss_hot; S11 -15.9 dB at ss_hot. No wiring loads or extraction yet |
+| F5 tail noise and mismatch reach the input through the degeneration | noise row at every corner (ss_hot worst); offset row at every corner, 100 samples each | met: noise 0.320 mVrms at ss_hot; offset worst 6.6 mV (ff_cold) |
+| F6 the pair's own capacitance breaks its pole and the P2 budget | bandwidth row at every corner (ss_hot worst); S11 rows to 12 GHz | met on the schematic with estimated wire loads: 9.70 GHz at ss_hot (10.3 GHz at tt); S11 -15.9 dB at ss_hot. No extraction yet |
 | F7 +1 A budget ignored JUNCAP2 and stage 2's share | esd rows at every corner, with peak V(VDD) and stage 2's share printed | missed, out of reach: the kit's hv cards keep 5000 l/W of junction series resistance; gates 9.8 to 12.1 V and -8.7 to -9.7 V; V(VDD) 1.01 to 1.24 V (clamp met); stage 2 carries 57 %. Design notes, ESD |
-| F8 HD3 contributions added as powers | hd3 at every corner, with HD3 at P2 and at the drains printed | met: -41.1 dBc at the output at ss_cold (worst), -42.2 dBc at the drains, -94.1 dBc at P2; the pair alone misses its -52 dBc budget, so the row holds by 1.1 dB only |
+| F8 HD3 contributions added as powers | hd3 at every corner, with HD3 at P2 and at the drains printed | met: -41.2 dBc at the output at ss_cold (worst), -42.2 dBc at the drains, -94.6 dBc at P2; the pair alone misses its -52 dBc budget, so the row holds by 1.2 dB only |
 | F9 offset judged at tt only | the locked offset row lists all four corners, 100 samples each | met: worst 6.6 mV of 400 samples |
 | F10 model fitted to schematic blocks | model_bandwidth row | open: the model is not built (issue 3) |
