@@ -1,7 +1,8 @@
 """esd post: gate extremes, V(VDD) and stage 2's share from benches/esd.sp's four runs.
 
-vg_max_v = highest of V(P2P), V(P2N) over the two positive cases; vg_min_v = lowest over
-the two negative cases; vdd_peak_v = highest V(VDD) over all four. stage2_share_pct =
+vg_max_v = highest of the pair gates V(GP), V(GN) (inside imapi_amp, behind its gate resistors)
+over the two positive cases; vg_min_v = lowest over the two negative cases; vp2_max_v and
+vp2_min_v the same at P2P, P2N; vdd_peak_v = highest V(VDD) over all four. stage2_share_pct =
 I(LS) of the driven pad's model over the pulse current, averaged over the flat top after
 its first 10 ns (20 to 110 ns), the larger of the two positive cases. Each run is checked
 to drive the pad and polarity its name says (exchanged pad data are reported).
@@ -41,11 +42,13 @@ def load(case: str) -> dict:
             "the pad data are exchanged or the pulse is wrong"
         )
     i_ls = np.real(p[f"i(l.xdut.xl{pad}.ls)"])
-    vg = np.maximum(np.real(p["xdut.p2p"]), np.real(p["xdut.p2n"]))
-    vg_lo = np.minimum(np.real(p["xdut.p2p"]), np.real(p["xdut.p2n"]))
+    gp, gn = np.real(p["xdut.xc.xa.gp"]), np.real(p["xdut.xc.xa.gn"])
+    p2p, p2n = np.real(p["xdut.p2p"]), np.real(p["xdut.p2n"])
     return {
-        "vg_max": float(vg.max()),
-        "vg_min": float(vg_lo.min()),
+        "vg_max": float(np.maximum(gp, gn).max()),
+        "vg_min": float(np.minimum(gp, gn).min()),
+        "vp2_max": float(np.maximum(p2p, p2n).max()),
+        "vp2_min": float(np.minimum(p2p, p2n).min()),
         "vpad": float((np.real(p[f"pad{pad}"]) * sign).max() * sign),
         "vdd": float(np.real(p["vdd"]).max()),
         "share": float(np.mean(i_ls[flat] / drive[flat])),
@@ -56,6 +59,8 @@ def body() -> None:
     r = {c: load(c) for c in CASES}
     bench.emit("vg_max_v", max(r["pos_padp"]["vg_max"], r["pos_padn"]["vg_max"]))
     bench.emit("vg_min_v", min(r["neg_padp"]["vg_min"], r["neg_padn"]["vg_min"]))
+    bench.emit("vp2_max_v", max(r["pos_padp"]["vp2_max"], r["pos_padn"]["vp2_max"]))
+    bench.emit("vp2_min_v", min(r["neg_padp"]["vp2_min"], r["neg_padn"]["vp2_min"]))
     bench.emit("vdd_peak_v", max(x["vdd"] for x in r.values()))
     bench.emit("stage2_share_pct", 100 * max(r["pos_padp"]["share"], r["pos_padn"]["share"]))
     for c, x in r.items():

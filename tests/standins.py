@@ -1,7 +1,8 @@
 """Stand-ins for imapi_top with known answers, and a runner for the project's bench decks.
 
 Each stand-in has imapi_top's ports and the inner nets the benches probe (xdut.p2p,
-xdut.p2n, xdut.op, xdut.on, xdut.vcm, the pad models' LS), built from ideal elements, so
+xdut.p2n, xdut.op, xdut.on, xdut.vcm, the pad models' LS, the ESD stand-in's pair gates
+xdut.xc.xa.gp and gn), built from ideal elements, so
 that every figure has a value known by hand. run_bench() runs benches/NAME.sp with plain
 ngspice against one of them (the .include lines of the deck point at the stand-in, {vdd}
 is a .param) and then the bench's post script on the run folder.
@@ -74,7 +75,18 @@ D3N VSS P2N dx
 RCL VDD VSS 0.5
 ROP OUTP VSS 1k
 RON OUTN VSS 1k
+XC P2P P2N VSS imapi_core_gates
 .model dx d is=1e-14 n=1 rs=0
+.ends
+* the pair's gates behind 1 mohm from each P2: V(GP) = V(P2P) here
+.subckt imapi_core_gates P2P P2N VSS
+XA P2P P2N VSS imapi_amp_gates
+.ends
+.subckt imapi_amp_gates INP INN VSS
+RGP INP GP 1m
+RGN INN GN 1m
+RLP GP VSS 1e12
+RLN GN VSS 1e12
 .ends
 .subckt imapi_padind PAD P2 VSS
 LS PAD P2 0.5n

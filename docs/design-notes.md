@@ -63,19 +63,33 @@ cap_cmim across each 30 ohm tail places a zero near 8 GHz that lifts the chain f
 drain and output) until the core is drawn: with them the chain reads 10.3 GHz at tt and 9.70 GHz at
 ss_hot, S11 -18.3 dB at tt and -15.9 dB at ss_hot (signoff run at commit fe03bdc).
 
-## ESD: the kit's hv cards and the specification's rows
+## ESD: the kit's hv cards, and a secondary clamp at the gates
 
 The specification fixes each stage as an sg13_hv NMOS (G = VSS) and an sg13_hv PMOS (G = VDD)
 conducting through their drain junctions. In this kit the non-RF hv cards keep the bulk network
 on: RJUNDO = 5000 l/W in series with the drain junction, and RWELL = 0.001 to 0.002 ng/W. With l
 at its least, a device's forward resistance times its junction capacitance is fixed, about
 1500 ohm fF (PMOS) and 3100 ohm fF (NMOS). At the architecture's 90 fF a stage the stages have
-tens of ohms, and 1 A leaves the pair gates near +10.6 V and -9.2 V at tt. Meeting +3.0 V took
-about ten times the capacitance (scratch trade study, tt: 810 fF a stage, 3.26 V), while the
-Bode-Fano bound for a 50 ohm port allows at most about 0.7 pF of shunt capacitance for
-|S11| <= -10 dB up to 12 GHz. The ESD rows and the S11 rows cannot both be met with these devices
-under this kit's models; S11 is kept and the ESD rows stand pending with their figures (design
-failures, three ESD notes).
+tens of ohms, and 1 A leaves P2 near +10 V and -8.5 V. Meeting +3.0 V at P2 took about ten
+times the capacitance (scratch trade study, tt: 810 fF a stage, 3.26 V), while the Bode-Fano
+bound for a 50 ohm port allows at most about 0.7 pF of shunt capacitance for |S11| <= -10 dB up
+to 12 GHz: the pi stages alone cannot hold the gates (design failures, the three ESD notes).
+
+The rows bound the input pair's gates, not P2. imapi_amp therefore puts each gate behind 50 ohm
+of rppd with a secondary clamp on the gate: an lv NMOS to VSS and an lv PMOS to VDD, 10 um each,
+gates tied to their sources. The lv cards have no junction series resistance, and such a device
+also conducts through its channel once its drain passes the rail. About 180 mA reaches the gate
+node and the clamps hold it near a volt beyond the rail: +2.31 to +2.69 V and -1.28 to -1.37 V
+over the four corners (esd bench; V(VDD) peaks at 1.01 to 1.24 V, so the rail clamp meets its
+1.65 V budget). The cost in operation: the resistor and the gate node (the pair's 60 fF and the
+clamps' 15 fF) add a pole near 40 GHz, which takes about 1 GHz from the chain (8.8 GHz at
+ss_hot), and 4kT x 50 ohm a side of noise (about 0.02 mV at the input).
+
+This departs from the architecture, whose pair gates sit on P2 and whose ESD budget (1.0 V of
+junction drop, stage 2 carrying 20 to 35 %) assumed ideal-like junctions; stage 2 now carries
+64 % of the current. Still open: P2, the pi stages, the termination (about 0.2 A, 18 mA per um
+of its width) and the VCM driver see 9 to 11 V for 100 ns. No row reads it; a real part would
+want the termination and the hv junctions looked at against their own limits.
 
 ## VCM: a replica of the pair half in a loop
 

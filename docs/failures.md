@@ -152,3 +152,19 @@ With the cascode's n-well on its source, every hd3 transient stopped at its firs
 ('timestep too small' on the VDD branch). Fix: the n-well on VDD, and the body effect that adds
 cancelled by a 50 mV shift (500 ohm at 100 uA) under the cascode's gate.
 
+## ESD, fourth attempt: a secondary clamp at the pair's gates (esd bench, all four corners)
+
+Fix for the three notes above. The pi stages still leave P2 near 9 to 11 V at +1 A (stage 2
+now carries 64 %), but the pair's gates no longer sit on P2: each gate is behind a 50 ohm rppd
+(the termination's geometry) with an lv NMOS (G = S = B = VSS) and an lv PMOS (G = S = B = VDD)
+of 10 um on the gate. The lv cards carry no junction series resistance (their rfmode switch
+turns it off), and a gate-grounded lv device also conducts through its channel once its drain
+passes the rail, so the 180 mA that the resistor lets through leaves the gate a volt or so
+beyond the rail. A scratch sweep (tt and ss_hot) chose the sizes: 50 ohm with 20 um clamps gave
+2.29 V but cost the chain 1.1 GHz; 30 ohm with 10 um clamps gave 2.94 V at ss_hot; 50 ohm with
+6 um clamps 3.03 V; 50 ohm with 10 um clamps 2.69 V at ss_hot for 0.9 GHz of bandwidth. With the
+last, signoff run gives +2.31 to +2.69 V and -1.28 to -1.37 V at the gates over the four
+corners, and the chain keeps 8.8 GHz at ss_hot. The pi stages, the termination and the VCM
+driver still see P2's 9 to 11 V for 100 ns; no row reads that, and the termination then carries
+about 0.2 A (18 mA per um of its width).
+

@@ -14,7 +14,7 @@ here are from the run at commit fe03bdc, schematic netlists with imapi_top's est
 | F4 S11 judged without the VCM driver | every bench instantiates imapi_top; the planted fault vcm_cap_only (tests/faults) leaves VCM on its capacitor alone and must fail s11_padp | met: the fault is caught (s11_padp -6.0 dB at tt with it) |
 | F5 tail noise and mismatch reach the input through the degeneration | noise row at every corner (ss_hot worst); offset row at every corner, 100 samples each | met: noise 0.320 mVrms at ss_hot; offset worst 6.6 mV (ff_cold) |
 | F6 the pair's own capacitance breaks its pole and the P2 budget | bandwidth row at every corner (ss_hot worst); S11 rows to 12 GHz | met on the schematic with estimated wire loads: 9.70 GHz at ss_hot (10.3 GHz at tt); S11 -15.9 dB at ss_hot. No extraction yet |
-| F7 +1 A budget ignored JUNCAP2 and stage 2's share | esd rows at every corner, with peak V(VDD) and stage 2's share printed | missed, out of reach: the kit's hv cards keep 5000 l/W of junction series resistance; gates 9.8 to 12.1 V and -8.7 to -9.7 V; V(VDD) 1.01 to 1.24 V (clamp met); stage 2 carries 57 %. Design notes, ESD |
+| F7 +1 A budget ignored JUNCAP2 and stage 2's share | esd rows at every corner, with peak V(VDD), P2's extremes and stage 2's share printed | met with a change: the kit's hv cards keep 5000 l/W of junction series resistance, so P2 reaches 9.1 to 11.1 V and -7.9 to -8.9 V; the gates sit behind 50 ohm with lv secondary clamps (design notes, ESD): +2.31 to +2.69 V and -1.28 to -1.37 V; V(VDD) 1.01 to 1.24 V (clamp met); stage 2 carries 64 %, not 20 to 35 % |
 | F8 HD3 contributions added as powers | hd3 at every corner, with HD3 at P2 and at the drains printed | met: -41.2 dBc at the output at ss_cold (worst), -42.2 dBc at the drains, -94.6 dBc at P2; the pair alone misses its -52 dBc budget, so the row holds by 1.2 dB only |
 | F9 offset judged at tt only | the locked offset row lists all four corners, 100 samples each | met: worst 6.6 mV of 400 samples |
 | F10 model fitted to schematic blocks | model_bandwidth row | open: the model is not built (issue 3) |
