@@ -13,7 +13,7 @@ file, each device with the reason for its size.
  PADP ─┬─[C_P branch, L_S+L_eddy, skin, C_B]─┬─ P2P ─┬─ 50 Ω ─ VCM ─ 50 Ω ─┬─ P2N ─┬─[same]─┬─ PADN
      [esd]                                 [esd]     │          │            │     [esd]    [esd]
                                                      │   [VCM driver, cmim]  │
-                                      50 Ω + lv clamps ─┤        50 Ω + lv clamps ├─ (gate protection)
+                                   50 Ω + lv clamps ─┤                       ├─ 50 Ω + lv clamps (gate protection)
                                                      └─► degenerated pair ◄──┘
                                                     rppd loads to VDD  (OP, ON)
                                                   cmim ┤              ├ cmim   gates biased at VDD
