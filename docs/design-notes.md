@@ -60,8 +60,9 @@ model's file gives the arithmetic) keeps its own bandwidth to P2 near 24 GHz; S1
 0.5 to 0.7 GHz, where the VCM driver's impedance peaks, not at 12 GHz. The chain's gain is split pair +2.8 dB, coupling -0.4 dB, followers -1.5 dB; a 700 fF
 cap_cmim across each 30 ohm tail places a zero near 8 GHz that lifts the chain from 9.0 to about
 11.5 GHz at tt without peaking. imapi_top adds estimated wire loads (20 fF on each P2, 10 fF on each
-drain and output) until the core is drawn: with them the chain reads 10.3 GHz at tt and 9.70 GHz at
-ss_hot, S11 -18.3 dB at tt and -15.9 dB at ss_hot (signoff run at commit fe03bdc).
+drain and output) until the core is drawn; with them and the gate protection (ESD, below) the chain reads
+9.35 GHz at tt and 8.80 GHz at ss_hot, S11 -18.3 dB at tt and -15.9 dB at ss_hot (signoff run at
+commit a2a38fa).
 
 ## ESD: the kit's hv cards, and a secondary clamp at the gates
 
