@@ -39,13 +39,18 @@ def test_port_wired_to_the_other_pad(tmp_path):
     assert "s11p_max_db" not in r.figures
 
 
+def exchange(a, b):
+    """Swap two run files in place."""
+    tmp = a.with_name("x.raw")
+    shutil.move(a, tmp)
+    shutil.move(b, a)
+    shutil.move(tmp, b)
+
+
 def test_exchanged_sparam_runs(tmp_path):
     """The run that drove PADN handed in as PADP's (and back): reported, no figure."""
     si.run_bench("sparam", si.IDEAL, tmp_path)
-    p, n = tmp_path / "sparam_padp.raw", tmp_path / "sparam_padn.raw"
-    shutil.move(p, tmp_path / "x.raw")
-    shutil.move(n, p)
-    shutil.move(tmp_path / "x.raw", n)
+    exchange(tmp_path / "sparam_padp.raw", tmp_path / "sparam_padn.raw")
     res = run_post("sparam_post.py", tmp_path)
     assert res.returncode == 1
     assert "exchanged" in res.stderr
@@ -54,10 +59,7 @@ def test_exchanged_sparam_runs(tmp_path):
 
 def test_exchanged_esd_runs(tmp_path):
     si.run_bench("esd", si.ESD, tmp_path)
-    a, b = tmp_path / "esd_pos_padp.raw", tmp_path / "esd_neg_padn.raw"
-    shutil.move(a, tmp_path / "x.raw")
-    shutil.move(b, a)
-    shutil.move(tmp_path / "x.raw", b)
+    exchange(tmp_path / "esd_pos_padp.raw", tmp_path / "esd_neg_padn.raw")
     res = run_post("esd_post.py", tmp_path)
     assert res.returncode == 1
     assert "esd_pos_padp.raw: does not drive +1 A into PADP alone" in res.stderr
