@@ -74,10 +74,10 @@ def main():
     checks = [
         ("pair: gate peak - V_th <= drain trough", vcm + GATE_PEAK - op["pair"]["vth_v"],
          vdd - LOAD_DROP_V - DRAIN_PEAK),
-        ("follower: source trough >= V_dsat(sink) + 0.05", op["sink"]["vdsat_v"] + 0.05,
+        ("follower: V_dsat(sink) + 0.05 <= source trough", op["sink"]["vdsat_v"] + 0.05,
          vdd - op["follower"]["vgs_v"] - OUT_PEAK),
         ("VCM: V_sd,sat + 0.05 <= VDD - VCM", op["vcm_src"]["vdsat_v"] + 0.05, vdd - vcm),
-        ("pair: load drop >= 2 x drain swing", 2 * DRAIN_PEAK, LOAD_DROP_V),
+        ("pair: 2 x drain swing <= load drop", 2 * DRAIN_PEAK, LOAD_DROP_V),
     ]
     print(f"corner {args.corner}: VDD = {vdd} V, V_tail = I R_tail = {v_tail:.3f} V (rppd tails), "
           f"VCM = {vcm:.3f} V, I R_L = {LOAD_DROP_V:.3f} V")
