@@ -4,12 +4,14 @@
     python3 tools/results.py [--run build/signoff/imapi]
 
 Copies the run's spec/table.md and spec/values.csv into the project's spec/ (they are written by
-signoff; this script only copies them), records which run made them in spec/run.md, and rewrites the
-README between its results markers: one line a row, with the limit, the worst figure and its corner,
-and met or pending (a row is pending when signoff/pending names it, or when it was not measured).
-A missing or malformed table is an error: nothing is rewritten then.
+signoff; this script only copies them), records which run made them in spec/run.md (the commit
+whose files equal every input that the run hashed; a stale run is refused), and rewrites the
+README between its results markers: one line a row, with the limit, the worst figure and its
+corner, and met or pending (a row is pending when signoff/pending names it).
+A missing or malformed table, or a stale run, is an error: nothing is written then.
 """
 import argparse
+import hashlib
 import json
 import re
 import shutil
@@ -71,7 +73,16 @@ def main():
     report = run / "report.json"
     if not report.exists():
         fail(f"{report} is missing")
-    verdict = json.loads(report.read_text()).get("verdict", "unknown")
+    rep = json.loads(report.read_text())
+    verdict = rep.get("verdict", "unknown")
+    # the run must be of the files as they stand: every input it hashed is unchanged since
+    stale = [path for path, digest in rep.get("inputs", {}).items()
+             if not (ROOT / path).exists()
+             or hashlib.sha256((ROOT / path).read_bytes()).hexdigest() != digest]
+    if not rep.get("inputs"):
+        fail(f"{report} lists no inputs: cannot tell which files the run judged")
+    if stale:
+        fail(f"the run is stale, these inputs changed since: {', '.join(stale)}")
     # the locked rows of the specification, then the project's own rows of signoff/imapi.toml
     limits = tomllib.loads((ROOT / "signoff" / "imapi.limits.toml").read_text())["spec"]
     own = tomllib.loads((ROOT / "signoff" / "imapi.toml").read_text()).get("spec", [])
@@ -79,19 +90,10 @@ def main():
     by_about.update({l["about"]: dict(l, own=True) for l in own})
     pend = pending_keys()
 
-    spec = ROOT / "spec"
-    spec.mkdir(exist_ok=True)
-    shutil.copy(run / "spec" / "table.md", spec / "table.md")
-    shutil.copy(run / "spec" / "values.csv", spec / "values.csv")
     commit = git("rev-parse", "--short", "HEAD") or "uncommitted"
     dirty = " (with uncommitted changes)" if git("status", "--porcelain", "--untracked-files=no") else ""
     made_by = (f"`signoff run signoff/imapi.toml` at commit {commit}{dirty}, "
                f"every locked corner, verdict {verdict}")
-    (spec / "run.md").write_text(
-        "# The run behind spec/table.md and spec/values.csv\n\n"
-        "Both files are written by signoff and copied here by tools/results.py; this note is written "
-        f"by the same script.\n\nMade by {made_by}.\n")
-
     out = [BEGIN, "", f"Made by {made_by}; the table itself is spec/table.md.", "",
            "| row | limit | worst | at | state |", "|---|---|---|---|---|"]
     for row in rows:
@@ -117,6 +119,15 @@ def main():
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         fail("README.md has no results markers")
+    # every check has passed: only now is anything written
+    spec = ROOT / "spec"
+    spec.mkdir(exist_ok=True)
+    shutil.copy(run / "spec" / "table.md", spec / "table.md")
+    shutil.copy(run / "spec" / "values.csv", spec / "values.csv")
+    (spec / "run.md").write_text(
+        "# The run behind spec/table.md and spec/values.csv\n\n"
+        "Both files are written by signoff and copied here by tools/results.py; this note is written "
+        f"by the same script.\n\nMade by {made_by}.\n")
     a, b = text.index(BEGIN), text.index(END) + len(END)
     readme.write_text(text[:a] + "\n".join(out) + text[b:])
     print(f"results: spec/ and README.md updated from {run}")
