@@ -163,7 +163,7 @@ passes the rail, so the 180 mA that the resistor lets through leaves the gate a 
 beyond the rail. A scratch sweep (tt and ss_hot) chose the sizes: 50 ohm with 20 um clamps gave
 2.29 V but cost the chain 1.1 GHz; 30 ohm with 10 um clamps gave 2.94 V at ss_hot; 50 ohm with
 6 um clamps 3.03 V; 50 ohm with 10 um clamps 2.69 V at ss_hot for 0.9 GHz of bandwidth. With the
-last, signoff run gives +2.31 to +2.69 V and -1.28 to -1.37 V at the gates over the four
+last, signoff run (commit a2a38fa) gives +2.31 to +2.69 V and -1.28 to -1.37 V at the gates over the four
 corners, and the chain keeps 8.8 GHz at ss_hot. The pi stages, the termination and the VCM
 driver still see P2's 9 to 11 V for 100 ns; no row reads that, and the termination then carries
 about 0.2 A (18 mA per um of its width).
