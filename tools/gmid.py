@@ -15,11 +15,11 @@ import argparse
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
+from corners import corner, corners
+
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "imapi.limits.toml"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 OSDI = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -151,22 +151,15 @@ def main():
     ap.add_argument("--out", default=str(ROOT / "build" / "tables"))
     ap.add_argument("--corner", nargs="*", help="corner names (default: all locked corners)")
     args = ap.parse_args()
-    if not LIMITS.exists():
-        sys.exit(f"gmid: {LIMITS} is missing")
-    corners = tomllib.loads(LIMITS.read_text())["corner"]
-    names = [c["name"] for c in corners]
-    for want in args.corner or []:
-        if want not in names:
-            sys.exit(f"gmid: no corner '{want}' in {LIMITS.name} (corners: {', '.join(names)})")
-    for corner in corners:
-        if args.corner and corner["name"] not in args.corner:
-            continue
-        folder = Path(args.out) / corner["name"]
+    chosen = ([corner("gmid", name) for name in args.corner] if args.corner
+              else list(corners("gmid").values()))
+    for c in chosen:
+        folder = Path(args.out) / c["name"]
         folder.mkdir(parents=True, exist_ok=True)
         spiceinit(folder)
         for dev in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            mos_table(folder, corner, dev)
-        hv_table(folder, corner)
+            mos_table(folder, c, dev)
+        hv_table(folder, c)
         print(f"gmid: {folder} written")
 
 

@@ -15,8 +15,9 @@ L, V_SB); V_GS, V_th and V_dsat come from the tables. Exit 1 if a table is missi
 import argparse
 import csv
 import sys
-import tomllib
 from pathlib import Path
+
+from corners import corner
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -60,10 +61,7 @@ def main():
     ap.add_argument("--corner", default="ss_cold")
     ap.add_argument("--tables", default=str(ROOT / "build" / "tables"))
     args = ap.parse_args()
-    corners = {c["name"]: c for c in tomllib.loads((ROOT / "signoff" / "imapi.limits.toml").read_text())["corner"]}
-    if args.corner not in corners:
-        sys.exit(f"headroom: no corner '{args.corner}' (corners: {', '.join(corners)})")
-    vdd = corners[args.corner]["vdd"]
+    vdd = corner("headroom", args.corner)["vdd"]
     tables = {d: load(Path(args.tables) / args.corner / f"{d}.csv") for d in ("sg13_lv_nmos", "sg13_lv_pmos")}
     op = {k: point(tables[v["dev"]], v["j"], v["l"], v["vsb"]) for k, v in DESIGN.items()}
     for k, v in op.items():

@@ -11,8 +11,9 @@ import argparse
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from corners import corner
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/imapi.toml"
@@ -24,9 +25,7 @@ def main():
     ap.add_argument("--temp", type=float)
     ap.add_argument("--out", default="build/sp")
     args = ap.parse_args()
-    corners = [c["name"] for c in tomllib.loads((ROOT / "signoff" / "imapi.limits.toml").read_text())["corner"]]
-    if args.corner not in corners:
-        sys.exit(f"sp: no corner '{args.corner}' (corners: {', '.join(corners)})")
+    corner("sp", args.corner)
     cmd = ["signoff", "sim", CONFIG, "sparam", "--corner", args.corner]
     if args.temp is not None:
         cmd += ["--at", f"temp={args.temp:g}"]
