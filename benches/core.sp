@@ -3,6 +3,7 @@ core: differential gain and bandwidth of imapi_top with the drawn core extracted
 .include ip/imapi_top.sp
 .include ip/imapi_padind.sp
 .include ip/imapi_vcm.sp
+.include ip/imapi_vgb.sp
 .include ip/imapi_bias.sp
 .include ip/imapi_clamp.sp
 

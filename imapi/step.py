@@ -32,9 +32,13 @@ def final_value(t, v, t_from: float, t_stop: float, tail: float = 0.1) -> float:
     return float(np.trapezoid(v[w], t[w]) / (t[w][-1] - t[w][0]))
 
 
-def ring_pct(t, v, t_step: float, t_stop: float, settle_tol: float = 0.02) -> dict[str, float]:
+def ring_pct(t, v, t_step: float, t_stop: float, settle_tol: float = 0.02,
+             t_edge: float = 0.0) -> dict[str, float]:
     """Ring of a step response at t_step, with the record read up to t_stop.
 
+    The response is read from the end of the stimulus's edge, t_step + t_edge: a node whose
+    final value differs from its level before the step (a driver with a finite DC resistance)
+    would otherwise count its own pre-step level as the first peak.
     Returns ring_pct, peak (the first peak's deviation from v_f, signed, V), v_final, t_peak
     and oscillating. A record still moving at its end (over its last tenth it strays from v_f
     by more than settle_tol of the first peak) is an oscillation if it crosses v_f at least
@@ -44,7 +48,7 @@ def ring_pct(t, v, t_step: float, t_stop: float, settle_tol: float = 0.02) -> di
     """
     t, v = _check(t, v, t_step, t_stop)
     v_f = final_value(t, v, t_step, t_stop)
-    after = t >= t_step
+    after = t >= t_step + t_edge
     ta, d = t[after], v[after] - v_f
     big = np.max(np.abs(d))
     if not big > 0:

@@ -102,3 +102,18 @@ def test_settling_time_of_an_exponential():
         step.settling_time(t, v, 0.9, 0.01, 0.0, 2e-3)
     with pytest.raises(step.StepError, match="truncated"):
         step.settling_time(t[t < 1e-3], v[t < 1e-3], 0.8, 0.01, 0.0, 2e-3)
+
+
+def test_ring_about_a_new_level():
+    # a driver with 6 ohm of DC resistance: 1 mA lifts the node by 6 mV for good; the edge
+    # (100 ps) first takes it 10 mV up, and it rings once below its new level by 0.2 mV (at 10 ns). The
+    # level before the step is no peak: the first peak is 4 mV above the new level, the ring
+    # a twentieth of it
+    t = uneven_time(T_STOP, 200000)
+    tau = np.clip(t - T_STEP - 0.1e-9, 0, None)
+    v = 0.75 + 0.006 + 0.004 * np.exp(-tau / 1e-9) - 0.0002 * np.exp(-((tau - 10e-9) / 1e-9) ** 2)
+    v = np.where(t >= T_STEP + 0.1e-9, v, 0.75 + np.clip(t - T_STEP, 0, None) / 0.1e-9 * 0.010)
+    r = step.ring_pct(t, v, T_STEP, T_STOP, t_edge=0.1e-9)
+    assert r["peak"] == pytest.approx(0.004, rel=1e-2)
+    assert r["v_final"] == pytest.approx(0.756, abs=1e-6)
+    assert r["ring_pct"] == pytest.approx(100 * 0.0002 / 0.004, rel=5e-2)
