@@ -16,9 +16,9 @@ CLN  outn 0 100f
 
 .save v(e1) v(e2) v(outp) v(outn) v(xdut.p2p) v(xdut.p2n) v(xdut.op) v(xdut.on)
 .control
-* 10 MHz to 40 GHz, 200 points a decade: 100 MHz and 7 GHz lie inside, the -3 dB point
+* 100 kHz to 40 GHz, 200 points a decade: 1 MHz, 100 MHz and 7 GHz lie inside, the -3 dB point
 * is bracketed by points 1.2 % apart
-ac dec 200 10meg 40g
+ac dec 200 100k 40g
 write ac.raw v(e1) v(e2) v(outp) v(outn) v(xdut.p2p) v(xdut.p2n) v(xdut.op) v(xdut.on)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""ac post: gain_db, bw_ghz and gd_ripple_ps from ac.raw."""
+"""ac post: gain_db, bw_ghz, gd_ripple_ps and droop_1m_db from ac.raw."""
 
 import os
 import sys
@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from imapi import ac, bench, raw  # noqa: E402
 
 F_REF = 100e6
+F_LOW = 1e6     # the coupling high-passes' droop (design review G6)
 GD_BAND = (100e6, 7e9)
 
 
@@ -22,6 +23,8 @@ def body() -> None:
         bench.emit("bw_ghz", ac.bandwidth(f, h, F_REF) / 1e9)
     with bench.figure("gd_ripple_ps"):
         bench.emit("gd_ripple_ps", ac.gd_ripple(f, h, *GD_BAND) * 1e12)
+    with bench.figure("droop_1m_db"):
+        bench.emit("droop_1m_db", ac.gain_db(f, h, F_REF) - ac.gain_db(f, h, F_LOW))
     # the chain's inner points, for the review and the model fit
     for tag, (a, b) in (("p2", ("xdut.p2p", "xdut.p2n")), ("op", ("xdut.op", "xdut.on"))):
         hx = (p[a] - p[b]) / va

@@ -21,7 +21,7 @@ CLN  outn 0 100f
 
 .save v(e1) v(e2) v(outp) v(outn) v(xdut.p2p) v(xdut.p2n) v(xdut.op) v(xdut.on)
 .control
-ac dec 200 10meg 40g
+ac dec 200 100k 40g
 write ac.raw v(e1) v(e2) v(outp) v(outn) v(xdut.p2p) v(xdut.p2n) v(xdut.op) v(xdut.on)
 .endc
 .end

@@ -1,5 +1,6 @@
 esd: a 1 A, 100 ns pulse into each pad, both polarities, imapi_top unpowered
-* signoff sim signoff/imapi.toml esd --corner C; esd_CASE.raw and esd_CASE_i.raw for benches/esd_post.py
+* signoff sim signoff/imapi.toml esd --corner C; esd_CASE.raw, esd_CASE_i.raw and esd_rterm.raw for
+* benches/esd_post.py
 .include ip/imapi_top.sp
 
 * abstol 0.1 nA (default 1 pA), as in the other transients of imapi_top
@@ -10,6 +11,9 @@ RVDD vdd 0 100meg
 RREF iref 0 100meg
 IPP  0 padp pwl(0 0 10n {ap} 110n {ap} 120n 0)
 IPN  0 padn pwl(0 0 10n {an} 110n {an} 120n 0)
+* the termination's resistance, read once at DC (below): 1 mA into PADP and out of PADN
+ITP  0 padp dc 0
+ITN  padn 0 dc 0
 XDUT padp padn outp outn iref vdd 0 imapi_top
 CLP  outp 0 100f
 CLN  outn 0 100f
@@ -18,36 +22,46 @@ CLN  outn 0 100f
 * currents: the capacitor's own current, and each resistor's power (its current is
 * power / voltage). The post checks that these are not the zeros that ngspice writes for a
 * device that is not in the netlist.
-.save v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) v(xdut.vcm)
+.save v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) v(xdut.vcm) v(xdut.vgb)
 .save i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
 .save @c.xdut.xc.xa.xcbp.c1[i] @c.xdut.xc.xa.xcbn.c1[i]
 .save @n.xdut.xc.xa.xrgp.nr1[power] @n.xdut.xc.xa.xrgn.nr1[power]
 .save @n.xdut.xc.xt.xrp.nr1[power] @n.xdut.xc.xt.xrn.nr1[power]
 .control
 tran 0.05n 150n 0 0.2n
-write esd_pos_padp.raw v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
+write esd_pos_padp.raw v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) v(xdut.vcm) i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
 linearize
 write esd_pos_padp_i.raw
 alterparam ap=0
 alterparam an=1
 reset
 tran 0.05n 150n 0 0.2n
-write esd_pos_padn.raw v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
+write esd_pos_padn.raw v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) v(xdut.vcm) i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
 linearize
 write esd_pos_padn_i.raw
 alterparam ap=-1
 alterparam an=0
 reset
 tran 0.05n 150n 0 0.2n
-write esd_neg_padp.raw v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
+write esd_neg_padp.raw v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) v(xdut.vcm) i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
 linearize
 write esd_neg_padp_i.raw
 alterparam ap=0
 alterparam an=-1
 reset
 tran 0.05n 150n 0 0.2n
-write esd_neg_padn.raw v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
+write esd_neg_padn.raw v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) v(xdut.vcm) i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
 linearize
 write esd_neg_padn_i.raw
+* the two terminations in series, unpowered, at 0.1 V: (V(P2P) - V(P2N)) / 2 mA is one of them,
+* as drawn (the extracted core's devices have no names a probe could read); the post takes the
+* termination's current in the pulses from V(P2) - V(VCM) over it
+alterparam ap=0
+alterparam an=0
+reset
+alter ITP dc=1m
+alter ITN dc=1m
+op
+write esd_rterm.raw v(xdut.p2p) v(xdut.p2n) v(xdut.vcm)
 .endc
 .end

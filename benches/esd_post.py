@@ -48,6 +48,16 @@ def capacitor_current(p: raw.Plot, device: str, a: np.ndarray, b: np.ndarray):
     return i
 
 
+def termination_ohm() -> float:
+    """One termination's resistance, from the deck's DC run: 1 mA through both in series."""
+    p = raw.read_plot(bench.path("esd_rterm.raw"), "Operating Point")
+    r = float(np.real(p["xdut.p2p"][0] - p["xdut.p2n"][0])) / 2e-3
+    if not 30 < r < 70:
+        raise raw.RawError(f"esd_rterm.raw: termination {r:.4g} ohm, not near 50 ohm: the DC "
+                           "run did not pass its 1 mA through the terminations")
+    return r
+
+
 def load(case: str) -> dict:
     pad, sign = CASES[case]
     p = raw.read_plot(bench.path(f"esd_{case}.raw"), "Transient")
@@ -74,42 +84,45 @@ def load(case: str) -> dict:
         "vdd": float(np.real(p["vdd"]).max()),
         "share": float(np.mean(i_ls[flat] / drive[flat])),
         "igate": None,
-        "iterm": None,
     }
     pi = raw.read_plot(bench.path(f"esd_{case}_i.raw"), "Transient")
     gp, gn = np.real(pi["xdut.xc.gp"]), np.real(pi["xdut.xc.gn"])
     p2p, p2n = np.real(pi["xdut.p2p"]), np.real(pi["xdut.p2n"])
     ig = []
     for side, p2, g in (("p", p2p, gp), ("n", p2n, gn)):
-        ir = resistor_current(pi, f"xdut.xc.xa.xrg{side}", p2, g)
+        ir = (resistor_current(pi, f"xdut.xc.xa.xrg{side}", np.real(pi["xdut.vgb"]), g)
+              if pi.has("xdut.vgb") else None)
         ic = capacitor_current(pi, f"xdut.xc.xa.xcb{side}", p2, g)
         if ir is not None and ic is not None:
             ig.append(float(np.abs(ir + ic).max()))
     if len(ig) == 2:
         out["igate"] = max(ig)
-    if pi.has("xdut.vcm"):
-        vcm = np.real(pi["xdut.vcm"])
-        it = [resistor_current(pi, f"xdut.xc.xt.xr{side}", p2, vcm)
-              for side, p2 in (("p", p2p), ("n", p2n))]
-        if all(x is not None for x in it):
-            out["iterm"] = float(max(np.abs(x).max() for x in it))
+    # across a termination: V(P2) - V(VCM), on the schematic and the extraction alike
+    vcm = np.real(p["xdut.vcm"])
+    out["vterm"] = float(max(np.abs(p2 - vcm).max() for p2 in (np.real(p["xdut.p2p"]),
+                                                               np.real(p["xdut.p2n"]))))
     return out
 
 
 def body() -> None:
     r = {c: load(c) for c in CASES}
+    r_term = termination_ohm()
     bench.emit("vg_max_v", max(x["vg_max"] for x in r.values()))
     bench.emit("vg_min_v", min(x["vg_min"] for x in r.values()))
     bench.emit("vp2_max_v", max(r["pos_padp"]["vp2_max"], r["pos_padn"]["vp2_max"]))
     bench.emit("vp2_min_v", min(r["neg_padp"]["vp2_min"], r["neg_padn"]["vp2_min"]))
     bench.emit("vdd_peak_v", max(x["vdd"] for x in r.values()))
     bench.emit("stage2_share_pct", 100 * max(r["pos_padp"]["share"], r["pos_padn"]["share"]))
-    for name, key in (("igate_peak_ma", "igate"), ("iterm_peak_ma", "iterm")):
-        vals = [x[key] for x in r.values()]
-        if any(v is None for v in vals):
-            bench.note(f"{name}: not measured: the netlist lacks a device it reads")
-        else:
-            bench.emit(name, 1e3 * max(vals))
+    vals = [x["igate"] for x in r.values()]
+    if any(v is None for v in vals):
+        bench.note("igate_peak_ma: not measured: the netlist lacks the gate network's devices (an "
+                   "extracted core's devices are renumbered; the schematic run prints it)")
+    else:
+        bench.emit("igate_peak_ma", 1e3 * max(vals))
+    i_term = max(x["vterm"] for x in r.values()) / r_term
+    bench.emit("rterm_ohm", r_term)
+    bench.emit("iterm_peak_ma", 1e3 * i_term)
+    bench.emit("pterm_peak_w", i_term * i_term * r_term)
     for c, x in r.items():
         pos = c.startswith("pos")
         # the extreme in the pulse's own sense, and the swing back on its falling edge

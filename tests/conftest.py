@@ -1,4 +1,5 @@
-"""pytest set-up: the project root on sys.path (import imapi), and an ngspice runner."""
+"""pytest set-up: the project root on sys.path (import imapi), the test inputs in tests/cases
+(case()), and an ngspice runner."""
 
 import os
 import shutil
@@ -9,6 +10,13 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name: str) -> str:
+    """The text of tests/cases/NAME: a netlist, deck, model or run file the project writes."""
+    with open(os.path.join(CASES, name)) as fh:
+        return fh.read()
 
 
 @pytest.fixture

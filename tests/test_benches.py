@@ -1,5 +1,5 @@
 """The project's bench decks and post scripts, run against stand-ins whose answers are known
-by hand (tests/standins.py): each figure the specification judges is checked once."""
+by hand (tests/cases/, read by tests/standins.py): each figure the specification judges is checked once."""
 
 import math
 
@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 import standins as si
+from test_raw_errors import run_post
 
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
 T = 300.15  # ngspice's default 27 C
@@ -117,6 +118,26 @@ def test_esd_of_ideal_diodes(tmp_path):
     assert r.figures["stage2_share_pct"] == pytest.approx(50, abs=0.3)
     for case in ("pos_padp", "pos_padn", "neg_padp", "neg_padn"):
         assert f"vg_{case}_v" in r.figures
-    # the stand-in has no gate network and no termination devices: no current is printed as zero
-    assert "igate_peak_ma" not in r.figures and "iterm_peak_ma" not in r.figures
+    # the stand-in has no gate network: no current is printed as zero
+    assert "igate_peak_ma" not in r.figures
     assert "igate_peak_ma: not measured" in r.stderr
+    # the terminations: 50 ohm each; between the driven side's diodes at (1 A - i_t) / 2 and the
+    # other side's at i_t / 2, i_t = V / 100 ohm with V the difference of their diode voltages
+    vt = K_B * T / Q_E
+    i_t = 1e-3
+    for _ in range(60):
+        i_t = vt * math.log(((1 - i_t) / 2 / 1e-14 + 1) / (i_t / 2 / 1e-14 + 1)) / 100
+    assert r.figures["rterm_ohm"] == pytest.approx(50, rel=1e-3)
+    # VCM sits midway: V(P2) - V(VCM) over one termination is i_t
+    assert r.figures["iterm_peak_ma"] == pytest.approx(1e3 * i_t, rel=2e-2)
+
+
+def test_esd_without_its_dc_run_fails(tmp_path):
+    """The termination's resistance comes from the deck's DC run: without esd_rterm.raw the post
+    stops, names the file and prints no figure."""
+    si.run_bench("esd", si.ESD, tmp_path)
+    (tmp_path / "esd_rterm.raw").unlink()
+    res = run_post("esd_post.py", tmp_path)
+    assert res.returncode == 1
+    assert "esd_rterm.raw: does not exist" in res.stderr
+    assert " = " not in res.stdout

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, case
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import datasheet  # noqa: E402
@@ -32,8 +32,7 @@ def test_missing_bench(tmp_path):
 
 
 def test_truncated_raw(tmp_path, ngspice):
-    made = ngspice("rc\nV1 a 0 dc 0 ac 1\nR1 a b 1k\nC1 b 0 1p\n.control\nac dec 10 1meg 1g\n"
-                   "write ac.raw v(a) v(b)\n.endc\n.end\n")
+    made = ngspice(case("rc_ac_sweep.sp"))
     blob = (made / "ac.raw").read_bytes()
     d = tmp_path / "run" / "spec" / "ac" / "tt"
     d.mkdir(parents=True)
@@ -45,6 +44,6 @@ def test_truncated_raw(tmp_path, ngspice):
 def test_missing_figure(tmp_path):
     d = tmp_path / "spec" / "ac" / "tt"
     d.mkdir(parents=True)
-    (d / "post.log").write_text("gain_db = -0.8\n")
+    (d / "post.log").write_text(case("ac_post_log_without_bw.log"))
     with pytest.raises(SystemExit, match="printed no bw_ghz"):
         fake_run(tmp_path).figure("ac", "tt", "bw_ghz")

@@ -13,7 +13,7 @@ import pytest
 import standins as si
 from imapi import eye, pam4, raw
 
-from conftest import ROOT
+from conftest import ROOT, case
 
 # Levels x = -0.5, -1/6, 1/6, 0.5 V through y = x - 0.4 x^3: 0.45 and 0.164815 in magnitude.
 # ES1 = ES2 = 0.164815/0.45 = 0.366255, RLM = 2 - 3 ES = 0.901235.
@@ -108,26 +108,12 @@ def test_missing_file(tmp_path):
         eye.measure_raw(tmp_path / "eye.raw", pam4.standard())
 
 
-DECK = """the PAM4 EMFs into 50 ohm sources and 100 ohm
-.include {inc}
-RS1 e1 p 50
-RL p n 100
-RS2 e2 n 50
-.control
-tran 1p {tstop} 0 1p
-linearize
-write eye.raw v(e1) v(e2) v(p) v(n)
-.endc
-.end
-"""
-
-
 def test_sources_in_ngspice(ngspice):
     """The generated sources give 1.0 Vpp across the matched load: levels +-0.5, +-1/6 V, eyes of
     1/3 V, RLM 1. A truncated copy of the file fails."""
     stim = pam4.standard()
     inc = os.path.join(ROOT, "benches", "pam4_emf.inc")
-    d = ngspice(DECK.format(inc=inc, tstop=f"{stim.t_end * 1e9:.4f}n"))
+    d = ngspice(case("pam4_sources_matched.sp").format(inc=inc, tstop=f"{stim.t_end * 1e9:.4f}n"))
     e = eye.measure_raw(d / "eye.raw", stim, "p", "n")
     assert list(e.levels) == pytest.approx([-0.5, -1 / 6, 1 / 6, 0.5], abs=1e-4)
     assert list(e.heights) == pytest.approx([1 / 3] * 3, abs=1e-4)
@@ -164,9 +150,7 @@ def test_eyetr_bench_cubic_inverted(tmp_path):
     """OUT = x - x^3 a side, x = +-0.25 and +-1/12 V: differential levels +-0.468750 and
     +-0.165509 V, openings 303.241, 331.019, 303.241 mV, ES = 0.353086, RLM = 0.940741; with
     the outputs exchanged, the same, reported as inverting."""
-    cubic_inv = si.CUBIC.replace("ROP OUTPI OUTP", "ROP OUTPI OUTN").replace(
-        "RON OUTNI OUTN", "RON OUTNI OUTP")
-    r = si.run_bench("eyetr", cubic_inv, tmp_path, edit=_abs_inc)
+    r = si.run_bench("eyetr", si.CUBIC_INVERTED, tmp_path, edit=_abs_inc)
     assert r.returncode == 0, r.stderr
     assert r.figures["eye_lo_mv"] == pytest.approx(303.241, abs=0.1)
     assert r.figures["eye_mid_mv"] == pytest.approx(331.019, abs=0.1)
@@ -197,25 +181,6 @@ def test_eyetr_post_missing_and_truncated(tmp_path):
     assert "eye_min_mv" not in r.stdout
 
 
-# A stand-in of the fitted model with the agreed ports: 50 ohm pads to an internal common-mode
-# node, an ideal gain and tanh, no poles. Levels: 0.9 * 0.8 tanh(x/0.8), x = +-0.5, +-1/6 V.
-STANDIN_VA = """`include "disciplines.vams"
-module imapi(padp, padn, outp, outn, vss);
-  inout padp, padn, outp, outn, vss;
-  electrical padp, padn, outp, outn, vss, cm;
-  parameter real gain = 1;
-  parameter real vsat = 1;
-  analog begin
-    I(padp, cm) <+ V(padp, cm) / 50;
-    I(padn, cm) <+ V(padn, cm) / 50;
-    I(cm, vss) <+ V(cm, vss) - 0.7;
-    V(outp, vss) <+ 0.5 + gain * vsat * tanh(V(padp, padn) / vsat) / 2;
-    V(outn, vss) <+ 0.5 - gain * vsat * tanh(V(padp, padn) / vsat) / 2;
-  end
-endmodule
-"""
-
-
 def test_eye_command_bench(tmp_path):
     """benches/eye.py on a stand-in model at ss_cold: tanh levels 0.9 * 0.8 tanh(x/0.8) =
     +-0.399312 and +-0.147867 V, RLM = 2 - 3 x 0.370304 = 0.889087; openings 251.445 and
@@ -225,7 +190,7 @@ def test_eye_command_bench(tmp_path):
         pytest.fail("openvaf is not on PATH")
     (tmp_path / "model").mkdir()
     (tmp_path / "build" / "model").mkdir(parents=True)
-    (tmp_path / "model" / "imapi.va").write_text(STANDIN_VA)
+    (tmp_path / "model" / "imapi.va").write_text(case("imapi_standin.va"))
     subprocess.run([exe, str(tmp_path / "model" / "imapi.va"), "-o",
                     str(tmp_path / "build" / "model" / "imapi.osdi")], check=True,
                    capture_output=True, timeout=120)
@@ -235,8 +200,7 @@ def test_eye_command_bench(tmp_path):
     cmd = [sys.executable, os.path.join(ROOT, "benches", "eye.py"), "--model-root", str(tmp_path)]
     r = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
     assert r.returncode != 0 and "imapi_ss_cold.mod does not exist" in r.stderr
-    (tmp_path / "model" / "imapi_ss_cold.mod").write_text(
-        "* stand-in fit\n.model imapi_fit imapi (gain=0.9\n+ vsat=0.8)\n")
+    (tmp_path / "model" / "imapi_ss_cold.mod").write_text(case("imapi_standin_ss_cold.mod"))
     r = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
     assert r.returncode == 0, r.stderr
     f = si.figures(r.stdout)

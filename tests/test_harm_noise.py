@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from conftest import case
 from imapi import ac, harm
 
 K_B = 1.380649e-23
@@ -51,17 +52,7 @@ def test_white_and_flicker_noise_integrals():
 def test_rc_noise_from_ngspice(ngspice):
     """kT/C-type noise of R || C over a band: 4kTR/(2 pi R C) [atan(2 pi f R C)] from f1 to f2."""
     r, c, temp = 1e3, 1e-12, 300.15
-    d = ngspice(f"""rc noise
-V1 in 0 dc 0 ac 1
-R1 in out {r}
-C1 out 0 {c}
-.control
-noise v(out) V1 dec 50 1meg 100g
-setplot noise1
-write noise.raw onoise_spectrum
-.endc
-.end
-""")
+    d = ngspice(case("rc_noise.sp").format(r=r, c=c))
     from imapi import raw
 
     p = raw.read_plot(d / "noise.raw", "Noise")

@@ -5,16 +5,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import merge_fingers  # noqa: E402
+from conftest import case  # noqa: E402
 
-NETLIST = """.subckt core A B G VSS
-X0 A G B VSS sg13_lv_nmos ad=0.2p pd=1u as=0.4p ps=2u w=1u l=0.13u pre_layout=0
-X1 B G A VSS sg13_lv_nmos ad=0.2p pd=1u as=0.2p ps=1u w=1u l=0.13u pre_layout=0
-X2 A G B VSS sg13_lv_nmos ad=0.2p pd=1u as=0.2p ps=1u w=1u l=0.13u pre_layout=0
-X3 A G B VSS sg13_lv_nmos ad=0.2p pd=1u as=0.2p ps=1u w=2u l=0.13u pre_layout=0
-X4 A B VSS rppd w=1u l=2u
-C0 A VSS 1f
-.ends core
-"""
+NETLIST = case("core_fingers.spice")
 
 
 def test_fingers_merge_with_their_total_area():

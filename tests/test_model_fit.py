@@ -11,7 +11,7 @@ import pytest
 
 from imapi import fit, raw
 
-from conftest import ROOT
+from conftest import ROOT, case
 
 F = np.logspace(4, np.log10(40e9), 1321)          # the bench's sweep: 10 kHz to 40 GHz, 200 a decade
 
@@ -106,8 +106,7 @@ def test_missing_raw_fails_the_bench(tmp_path, monkeypatch, capsys):
 
 
 def test_truncated_raw_fails_the_bench(tmp_path, monkeypatch, capsys, ngspice):
-    run = ngspice("ac\nV1 a 0 dc 0 ac 1\nR1 a b 1k\nC1 b 0 1p\n.control\nac dec 200 10k 40g\n"
-                  "write tr_ac.raw v(a) v(b)\n.endc\n.end\n")
+    run = ngspice(case("rc_tr_ac.sp"))
     blob = (run / "tr_ac.raw").read_bytes()
     (run / "tr_ac.raw").write_bytes(blob[: len(blob) - 5000])
     mod = _bench(monkeypatch, run)

@@ -10,31 +10,12 @@ import pytest
 
 from imapi import raw
 
-from conftest import ROOT
-
-DECK = """two vectors, real and complex
-V1 a 0 dc 1 ac 1
-R1 a b 1k
-C1 b 0 1p
-.control
-op
-tran 1n 100n
-write tran.raw v(a) v(b)
-set filetype=ascii
-write tran_ascii.raw v(a) v(b)
-set filetype=binary
-ac dec 10 1meg 1g
-write ac.raw v(a) v(b)
-set filetype=ascii
-write ac_ascii.raw v(a) v(b)
-.endc
-.end
-"""
+from conftest import ROOT, case
 
 
 @pytest.fixture
 def files(ngspice):
-    return ngspice(DECK)
+    return ngspice(case("rc_tran_ac_raw.sp"))
 
 
 def test_good_files_read(files):
@@ -86,7 +67,7 @@ def test_truncated_header(files):
 
 def test_not_a_raw_file(tmp_path):
     f = tmp_path / "log.raw"
-    f.write_text("Circuit: something\nDoing analysis at TEMP = 27\n")
+    f.write_text(case("ngspice_log_not_raw.raw"))
     with pytest.raises(raw.RawError, match="log.raw: not an ngspice raw file"):
         raw.read(f)
 

@@ -13,32 +13,10 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from conftest import case
 from imapi import ac, raw, rf
 
 R1, C1, R2, C2, Z0 = 30.0, 1.2e-12, 20.0, 0.8e-12, 50.0
-
-DECK = f"""rc ladder between two 50 ohm ports
-VE1 e1 0 dc 0 ac 1
-RS1 e1 p1 {Z0}
-VE2 e2 0 dc 0 ac 0
-RS2 e2 p2 {Z0}
-R1 p1 a {R1}
-C1 a 0 {C1}
-R2 a p2 {R2}
-C2 p2 0 {C2}
-.control
-ac dec 200 10meg 40g
-write port1.raw v(e1) v(e2) v(p1) v(p2)
-set filetype=ascii
-write port1_ascii.raw v(e1) v(e2) v(p1) v(p2)
-set filetype=binary
-alter VE1 acmag=0
-alter VE2 acmag=1
-ac dec 200 10meg 40g
-write port2.raw v(e1) v(e2) v(p1) v(p2)
-.endc
-.end
-"""
 
 
 def exact_s(f):
@@ -71,7 +49,7 @@ def exact_bandwidth(f_ref=100e6, drop_db=3.0):
 
 @pytest.fixture
 def ladder(ngspice):
-    d = ngspice(DECK)
+    d = ngspice(case("rc_ladder.sp").format(r1=R1, c1=C1, r2=R2, c2=C2, z0=Z0))
     runs = []
     for k, name in enumerate(("port1.raw", "port2.raw")):
         p = raw.read_plot(d / name, "AC")

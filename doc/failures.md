@@ -402,3 +402,61 @@ sine (2.8 V/ns at 1.0 Vppd) never reaches. Fix: the model's last pole slew-limit
 (parameter sr), fitted at each corner so that the model's fundamental at 5 GHz and 1.0 Vppd
 compresses as the transistors' does (model bench; 11.2 to 13.6 V/ns over the corners): the eye
 then reads RLM 0.921 at tt against the transistors' 0.919 (design notes, the behavioural model).
+
+## Gain, fifth attempt: the gates' DC apart from VCM, alone (scratch ac runs, all five corners)
+
+The runs of this and the next two notes are on the schematic with the extracted core's wiring
+(0575f3f) as a capacitor a node, scaled by 0.75 so that the unchanged circuit reads the
+extracted figures (-0.80 dB and 9.26 GHz at tt against -0.82 dB and 9.25 GHz; S11 0.6 to
+0.8 dB worse than extracted). The pair's gates on VGB through 1 Mohm, VGB from a two-finger
+replica fed by the beta multiplier (imapi_vgb), VCM on a plain driver, the pair as it was:
+-2.41 dB at ss_hot_bcs, worse than the capped loop's -2.07 dB. Cause: the replica's feed, a PMOS
+copy at L = 8 um, left saturation at 1.08 V and 85 C (V_DS - V_dsat -50 mV; 2.02 mA a side).
+With the copy at L = 2 um (80 mV of margin) the pair runs at the loop's currents again (1.93,
+1.24, 1.88, 2.31, 1.87 mA) and the gain reads -2.07 to -0.52 dB: the beta multiplier's own
+target at ss_hot_bcs is 2.31 mA, the current that XP3 used to cap it at, so freeing the pair
+from VCM gains nothing there (not the 0.6 dB the plan expected). Kept: the gates' bias no longer
+depends on VCM, and the next steps need that.
+
+## Gain, sixth attempt: the pair scaled at constant density (scratch ac, hd3 and sparam runs)
+
+The pair, its tails and tail zero scaled by 2.22 (40 fingers, 4.2 mA a side at tt), the load
+re-chosen (95 ohm), the followers and sinks 1.25 times wider at 2.0 mA, the gate coupling 2.3 pF,
+the followers' coupling 2.4 pF, the tail capacitors 2.22 pF, the coil's series branch x 1.3: the
+gain is +0.77 (ss_hot_bcs) to +2.34 dB (ss_hot), the bandwidth 8.76 GHz at ss_hot, S11
+-12.3 dB, but HD3 -40.1 dBc at ss_hot and the followers' sinks 28 mV above V_dsat at ss_cold.
+Cause: at a fixed density the load's drop grows with the gain (I R_L = gain x I / G_m), so at
+ss_hot the pair's drain trough came within 65 mV of triode, and the outputs swing 1.4 times as
+far as before; HD3 follows the output swing at about 2 dB per dB of gain. Not adopted.
+
+## Gain, seventh attempt: a lower density and wider sinks (scratch runs, then commit f79737c)
+
+48 fingers at the same current (gm/I up, V_GS and VGB 40 mV lower), the tails at 540 ohm a
+finger, the tail zero at 30 ps, sinks of 60 units on a three-unit diode (two thirds of the
+density), the load at 82 ohm: gain +0.61 to +2.15 dB, bandwidth 8.59 GHz at ss_hot, HD3
+-41.7 dBc at ss_hot (-42.0 at ss_cold), the pair 128 mV and the sinks 52 mV above V_dsat at
+their worst, S11 -11.6 dB at 12 GHz with the coil x 1.28 (the sweep of x 1.15 to 1.45 had its
+best there). A reference on rhigh, whose corners spread 2.5 times as far as rppd's, was tried
+for a flatter gain (+0.80 dB at ss_hot_bcs) and not adopted: it rests on rhigh's corner
+following rppd's, and at ss_hot_bcs its 6.6 mA a side took the pair to 20 mV from triode and
+HD3 to -40.6 dBc. The gain's spread over the corners (1.5 dB) is the poly's: the loads, the
+tails and the termination (0.8 dB at P2 alone) move with the rppd corner, and the beta
+multiplier's current only partly follows. This cut is the one drawn (next notes).
+
+## vcmstep: the ring of a driver with a DC resistance (vcmstep bench, every corner)
+
+With the plain VCM driver the 1 mA step leaves VCM 6.4 mV higher for good (its DC resistance;
+the loop's integrator used to take the step back to zero). The bench then read a ring of 72 %
+at tt: the ring function took the record from the step's start, where the node still sits
+6.4 mV below its final value, as the first peak. Cause: the measurement, not the circuit (the
+node rises to a peak 4.2 mV above its new level and undershoots it by 0.2 mV). Fix: the response
+is read from the end of the stimulus's 100 ps edge (imapi/step.py, t_edge; a test with a step to
+a new level): 5.3 % at tt, 8.6 % at ss_hot_bcs with the damping resistor at 20 ohm; at 28 ohm the
+ring is 3.4 to 6.9 % and abs(Z) 17.5 ohm at worst (vcm_impedance, at most 20 ohm).
+
+## esd bench: the termination's current on the extracted core (esd bench)
+
+The bench read the termination's current from its resistors' power, which an extracted core's
+renumbered devices do not offer, so the extracted runs printed none. Fix: the deck measures one
+termination's resistance at DC (1 mA through both in series, unpowered) and the post divides
+V(P2) - V(VCM) by it, on the schematic and the extraction alike; it prints the peak power too.
