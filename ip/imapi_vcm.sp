@@ -6,12 +6,14 @@
 * (+1 A) and 0.1 A (-1 A) reach VCM through the termination; XM2's channel and the junctions of
 * the four output devices carry it, on the kit's RF card. Design notes, VCM.
 .subckt imapi_vcm VCM NBIAS VDD VSS
-* PMOS bias line: the follower's source and its gate reference
+* PMOS bias line: the follower's source
 XNPB pg NBIAS VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1   ; half-width unit: about 50 uA into the PMOS diode
 XPD  pg pg VDD VDD sg13_lv_pmos w=25u l=0.3u ng=5      ; PMOS reference at about 50 uA
-* the fixed gate voltage: 50 uA into 3.2 kohm, 0.16 V; VCM = 0.16 V + V_SG(XM1), 0.71 to 0.83 V
-XPG  vg pg VDD VDD sg13_lv_pmos w=25u l=0.3u ng=5      ; copy of XPD, 50 uA
-XRV  vg VSS VSS rppd w=1u l=12u b=0                    ; 3.2 kohm: vg 0.14 to 0.17 V over the corners
+* the fixed gate voltage: a divider of VDD, 0.13 VDD (0.14 to 0.17 V); VCM = vg + V_SG(XM1), 0.72
+* to 0.82 V. Two rppd match to a fraction of a percent, where a bias unit's mirrored current into
+* a resistor moved VCM by sigma 12.6 mV (offset bench, 30 samples); 36 uA from VDD
+XRU  VDD vg VSS rppd w=1u l=100u b=0                   ; 26 kohm
+XRV  vg VSS VSS rppd w=1u l=15u b=0                    ; 4 kohm
 XCG  vg VSS cap_cmim w=18u l=18u                       ; 0.49 pF: holds the follower gate at high frequency
 * super source follower (ESD: the four devices on the RF card)
 XP3  VCM pg VDD VDD sg13_lv_pmos w=900u l=0.3u ng=90 rfmode=1   ; 18 x XPD: 1.4 to 1.9 mA = I1 + I2, 1.7 uA/um for the least V_dsat

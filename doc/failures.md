@@ -460,3 +460,12 @@ The bench read the termination's current from its resistors' power, which an ext
 renumbered devices do not offer, so the extracted runs printed none. Fix: the deck measures one
 termination's resistance at DC (1 mA through both in series, unpowered) and the post divides
 V(P2) - V(VCM) by it, on the schematic and the extraction alike; it prints the peak power too.
+
+## VCM driver, plain: sigma(VCM) 12.6 mV (offset bench, 30 samples at tt)
+
+The plain driver's first fixed gate voltage was a copy of the PMOS bias line's 50 uA into a
+3.2 kohm rppd: sigma(VCM) 12.6 mV at tt against the vcm_sigma row's 5 mV (scratch run on the
+schematic with estimated wiring). Cause: the current came through the half-width unit XNPB
+(1 x 0.26 um, about 7 mV of V_th sigma) and the bias diode, about 5 % of current sigma, 8 mV of
+vg. Fix: vg from a divider of two rppd (26 and 4 kohm): 3.8 mV at tt, 3.2 to 4.2 mV at the other
+corners; VCM now follows VDD by 0.13 of it, which only moves the pads' bias.
