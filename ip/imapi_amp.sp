@@ -16,10 +16,11 @@ XM2 OP GN SN VSS sg13_lv_nmos w=96u l=0.13u ng=48
 * (8/3 of the 30 ohm unit of imapi_vgb, so the heads scale too); 47 mV at 4.2 mA, gm R 0.5
 XRT1 SP VSS VSS rppd w=26.67u l=0.885u b=0
 XRT2 SN VSS VSS rppd w=26.67u l=0.885u b=0
-* tail zero: 2.67 pF cmim (42.2 um square): R C = 30 ps (5.3 GHz), the degeneration fades at the
-* drain and follower poles without peaking; more cap buys bandwidth for group-delay ripple
-XCS1 SP VSS cap_cmim w=42.2u l=42.2u
-XCS2 SN VSS cap_cmim w=42.2u l=42.2u
+* tail zero: 2.94 pF cmim (43.2 x 45.3 um): R C = 33 ps (4.8 GHz), the degeneration fades at the
+* drain and follower poles; the drawn core's wiring took 22 % of the bandwidth, and this size (from
+* 2.67 pF) bought 0.1 GHz of it back at ss_hot for 0.3 ps more group-delay ripple
+XCS1 SP VSS cap_cmim w=43.2u l=45.3u
+XCS2 SN VSS cap_cmim w=43.2u l=45.3u
 * gate DC: rhigh 1 Mohm (0.5 x 310 um) from VGB; with the coupling the high-pass corner is
 * 1/(2 pi x 1 Mohm x 2.5 pF) = 64 kHz (review G6: at or under 200 kHz)
 XRGP VGB GP VSS rhigh w=0.5u l=310u b=0

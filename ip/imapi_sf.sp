@@ -2,12 +2,13 @@
 * The gates are coupled from the pair's drains and biased at VDD (design review F1), so a
 * follower's source sits V_GS below VDD. Derivations: design notes, Headroom and Gain closure.
 .subckt imapi_sf OP ON OUTP OUTN NBIAS VDD VSS
-* coupling: 2.4 pF cmim (40 um square) against about 60 fF at the gate: -0.2 dB. MINUS, the plate
-* nearer the substrate, faces the gate: its parasitic costs gain, not the drain's bandwidth
-XCP OP GP cap_cmim w=40u l=40u
-XCN ON GN cap_cmim w=40u l=40u
-* gate bias to VDD: rhigh 880 kohm (0.5 x 270.5 um); corner with the coupling 1/(2 pi 880k 2.46p)
-* = 74 kHz (at or under 200 kHz)
+* coupling: 1.6 pF cmim (32.7 um square) against about 55 fF at the gate: -0.3 dB. Its Metal5
+* plate (17 fF at 40 um) loads the drain through it: 2.4 pF gave 0.1 dB more and 0.1 GHz less at
+* ss_hot (extracted). MINUS, the plate nearer the substrate, faces the gate
+XCP OP GP cap_cmim w=32.7u l=32.7u
+XCN ON GN cap_cmim w=32.7u l=32.7u
+* gate bias to VDD: rhigh 880 kohm (0.5 x 270.5 um); corner with the coupling 1/(2 pi 880k 1.66p)
+* = 109 kHz (at or under 200 kHz; 145 kHz at rhigh's bcs corner)
 XRGP VDD GP VSS rhigh w=0.5u l=270.5u b=0
 XRGN VDD GN VSS rhigh w=0.5u l=270.5u b=0
 * followers: 92 um in 46 fingers of 2 um at minimum L, 22 uA/um at 2.0 mA (tt): the pole into

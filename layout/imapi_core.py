@@ -28,31 +28,41 @@ ESD_IO_W = 3.0              # um: TopMetal1 joining the stage's two plates (1 A:
 # ---- imapi_term: XRP, XRN rppd w=10u l=1.655u (P2 to VCM)
 TERM_W, TERM_L = 10.0, 1.655
 # ---- imapi_amp
-LOAD_W, LOAD_L = 8.0, 4.134         # XRLP (VDD to ON), XRLN (VDD to OP) rppd
-LOAD_ORDER = "ABBA"                 # halves of w / 2 in parallel: A = XRLP, B = XRLN
-PAIR_FW, PAIR_L, PAIR_NG = 2.0, 0.13, 18   # XM1, XM2 sg13_lv_nmos w=36u l=0.13u ng=18
-PAIR_UNIT = 2                       # fingers a unit: one drain between two sources
-PAIR_ORDER = "ABBAABBAABBAABBAAB"   # A = XM1 (GP, SP, ON), B = XM2 (GN, SN, OP); neighbours of
-                                    # one device share their source diffusion
-PAIR_GAP = 0.3                      # um: active to active between devices of the row
-TAIL_W, TAIL_L = 10.0, 0.885        # XRT1 (SP to VSS), XRT2 (SN to VSS) rppd
+LOAD_W, LOAD_L = 17.78, 5.34        # XRLP (VDD to ON), XRLN (VDD to OP) rppd
+LOAD_ORDER = "BBAA"                 # halves of w / 2 in parallel over the pair's second row, each
+                                    # load on its own drain's side: B = XRLN (OP), A = XRLP (ON)
+PAIR_FW, PAIR_L, PAIR_NG = 2.0, 0.13, 48   # XM1, XM2 sg13_lv_nmos w=96u l=0.13u ng=48
+PAIR_UNIT = 4                       # fingers a unit: two drains among three sources
+PAIR_DUMMY = 2                      # fingers of the dummy at each end of a row
+PAIR_ROWS = ("ABBA" * 3, "BAAB" * 3)  # A = XM1 (GP, SP, ON), B = XM2 (GN, SN, OP): two rows of 12
+                                    # units (a centroid in both axes), mirrored about their shared
+                                    # drain band; neighbours of one device share their source, so
+                                    # a row has 6 A-B boundaries (SP-SN stripes side by side)
+PAIR_GAP = 0.3                      # um: active to active between devices of a row
+TAIL_W, TAIL_L = 26.67, 0.885       # XRT1 (SP to VSS), XRT2 (SN to VSS) rppd
 TAIL_ORDER = "ABBA"                 # halves of w / 2 in parallel: A = XRT1, B = XRT2
-CS_W = 21.6                         # XCS1, XCS2 cap_cmim w=l (SP, SN to VSS)
-CB_W = 31.6                         # XCBP, XCBN cap_cmim w=l (P2 to the gate; MINUS on the gate)
-RG_W, RG_L = 0.5, 7.0               # XRGP, XRGN rhigh (P2 to the gate)
+CS_W, CS_L = 43.2, 45.3             # XCS1, XCS2 cap_cmim w, l (SP, SN to VSS): 2.94 pF, longer than wide
+                                    # so that the SP channel beside it stays clear of its plate
+CB_W = 39.2                         # XCBP, XCBN cap_cmim w=l (P2 to the gate; MINUS on the gate)
+RG_W, RG_L, RG_SEG = 0.5, 310.0, 11 # XRGP, XRGN rhigh (VGB to the gate), in segments (odd: VGB
+                                    # end below, gate end above)
 CLN_L, CLP_L = 0.45, 0.40           # XSNP, XSNN sg13_hv_nmos; XSPP, XSPN sg13_hv_pmos
 CL_FINGERS = 24                     # w=2u ng=2 m=12 each: 24 fingers of 1 um, two rows of 12
 CL_BAR, CL_BAND = 0.8, 1.2          # um: the clamps' rail bars (mA) and drain band
 # ---- imapi_sf
-CC_W = 28.3                         # XCP, XCN cap_cmim w=l (OP, ON to the follower gate)
-RB_W, RB_L, RB_SEG = 0.5, 270.5, 10 # XRGP, XRGN rhigh (VDD to the follower gate), in segments
-SF_W, SF_L, SF_NG = 72.0, 0.13, 36  # XMP, XMN sg13_lv_nmos followers
-SK_W, SK_L, SK_NG = 64.0, 0.26, 32  # XSP, XSN sg13_lv_nmos sinks (gate NB2)
+CC_W = 32.7                         # XCP, XCN cap_cmim w=l (OP, ON to the follower gate)
+RB_W, RB_L, RB_SEG = 0.5, 270.5, 9  # XRGP, XRGN rhigh (VDD to the follower gate), in segments
+                                    # (odd: VDD end below, gate end above)
+SF_W, SF_L, SF_NG = 92.0, 0.13, 46  # XMP, XMN sg13_lv_nmos followers
+SK_W, SK_L, SK_NG = 120.0, 0.26, 60 # XSP, XSN sg13_lv_nmos sinks (gate NB2)
 BN_W, BN_L, BN_NG = 2.0, 0.26, 1    # XBN sg13_lv_nmos (NBIAS unit into NBP)
 BP_W, BP_L, BP_NG = 20.0, 0.5, 2    # XBP (diode), XBQ sg13_lv_pmos mirror (NBP)
-BD_W, BD_L, BD_NG = 4.0, 0.26, 2    # XBD sg13_lv_nmos, the local diode (NB2)
+BD_W, BD_L, BD_NG = 6.0, 0.26, 3    # XBD sg13_lv_nmos, the local diode (NB2)
 
 TAP_W = 0.8                 # guard-ring diffusion width
+GATE_GAP = 0.5              # um: active to gate bar in the pair and the sinks (the drain stripes'
+                            # ends face the bar: 0.5 um cuts their coupling to it by a fifth; the
+                            # followers keep 0.3, where the longer poly would cost their gate more)
 
 
 class Block:
@@ -206,14 +216,15 @@ def bus(c, m, x0, x1, y, h=0.4):
     rect(c, kit.METALS[m], Box(x0, y - h / 2, x1, y + h / 2))
 
 
-def mos(blk, dev, x, y, sd, gate=None, ends=False, tap="end"):
+def mos(blk, dev, x, y, sd, gate=None, ends=False, tap="end", gap=0.30):
     """dev with its active's lower-left corner at (x, y). sd[k], for each source/drain stripe
     left to right: None (Metal1 only) or (metal, bus y): a via from the stripe up to that metal and
     a wire on it to the bus. gate: (side 'lo'|'hi', metal, bus y): the fingers meet a contacted
     poly bar on that side, Metal1 over it, a via and a wire to the bus; tap 'end': the via stands
     past the last finger, 'mid': at the bar's middle, 'drain': under the first drain stripe (clear
-    of the source wires that leave on the bar's side). ends: each stripe's via sits at the end
-    that faces its bus, so that vias of two nets never stand side by side.
+    of the source wires that leave on the bar's side); gap: active to bar. ends: each stripe's via sits at the end
+    that faces its bus, so that vias of two nets never stand side by side. A plan on Metal1 runs the
+    stripe itself on to the bus.
     Returns (active, stripes, gate bar)."""
     c = blk.cell
     a = dev.active
@@ -232,6 +243,9 @@ def mos(blk, dev, x, y, sd, gate=None, ends=False, tap="end"):
         if plan is None:
             continue
         m, yb = plan
+        if m == M1:         # the stripe itself runs on to a Metal1 bus
+            rect(c, kit.METAL1, Box(s.x0, min(s.y0, yb - 0.15), s.x1, max(s.y1, yb + 0.15)))
+            continue
         yv = s.cy
         if ends:
             yv = s.y1 - 0.25 if yb > s.cy else s.y0 + 0.25
@@ -242,9 +256,9 @@ def mos(blk, dev, x, y, sd, gate=None, ends=False, tap="end"):
         side, m, yb = gate
         gates = [tr(g) for g in dev.gates]
         if side == "lo":
-            pb = Box(gates[0].x0, act.y0 - 0.66, gates[-1].x1, act.y0 - 0.30)
+            pb = Box(gates[0].x0, act.y0 - gap - 0.36, gates[-1].x1, act.y0 - gap)
         else:
-            pb = Box(gates[0].x0, act.y1 + 0.30, gates[-1].x1, act.y1 + 0.66)
+            pb = Box(gates[0].x0, act.y1 + gap, gates[-1].x1, act.y1 + gap + 0.36)
         for g in gates:
             rect(c, kit.GATPOLY, Box(g.x0, min(g.y0, pb.y0), g.x1, max(g.y1, pb.y1)))
         if m is not None and m > M1 and tap == "end":   # past the last finger, clear of stripes
@@ -348,7 +362,7 @@ def hv_clamp(pc, blk, kind, x1, y0):
 
 # ------------------------------------------------------------------------------------------
 # the core: the P half drawn at x < XC, the N half its mirror about x = XC; the pair, its loads
-# and tails, VCM, the rails, the spines and the sinks' local bias are drawn once across the axis
+# and tails, VCM, VGB, the rails, the spines and the sinks' local bias are drawn once across the axis
 # ------------------------------------------------------------------------------------------
 
 XC = 100.0                          # the vertical axis of symmetry
@@ -357,41 +371,56 @@ Y_ESD = 6.0                         # pi stages above the VSS rail
 STAGE_GAP = 3.0                     # um between the stages (their outlines)
 EDGE = 2.0                          # TopMetal2 VSS along the core's left and right edges
 SPINE = 2.0                         # TopMetal2 spines on the axis: VSS below the pair, VDD above
-# the termination and the gate capacitors, between the two stage 2s
+# between the two stage 2s: the termination at the pad edge, the gate rhigh above it
 Y_TERM = 6.6                        # termination body (P2 head below, VCM head above)
 X_TERM = XC - 1.0 - TERM_W          # left edge of the P side's termination
 Y_FEED = 4.4                        # TopMetal1 from stage 2's IO to the termination, 2 um
-X_CB, Y_CB = 66.8, 10.1             # gate capacitor's MIM, lower-left
-X_RG, Y_RG = 67.5, 7.2              # gate rhigh (on its side), body's lower-left
-# the pair at the axis, its tails below it and its loads above it
+X_RG, Y_RG, RG_PITCH = 96.1, 11.2, 1.8   # gate rhigh: the VGB end's segment (the axis side), body
+                                    # bottom, pitch; the segments step outward to the gate end
+# over the stages: the stages' VDD straps on a bar to the edge strap, the P2 bridge, the gate capacitor
+Y_VDDS = 41.5                       # that bar (TopMetal1, 3 um: 1.2 A) and the P2 bridge beside it
+X_CB, Y_CB = 9.6, 46.6              # gate capacitor's MIM, lower-left
+X_CL1 = 66.0                        # the clamps' ring outer right edge, between the capacitor and the tails
+Y_CLN, Y_CLP = 46.3, 57.0           # ring outer bottom: hv NMOS, hv PMOS clamp
+Y_GPF = 47.6                        # the gate capacitor's Metal5 out to the GP trunk
+# the pair on the axis: tails, two rows about their drain band, the loads over the second row
 Y_TAIL = 43.8                       # tail bodies (VSS heads below, SP/SN heads above)
-Y_ROW = 50.0                        # the pair's active, bottom edge (fingers of PAIR_FW)
-Y_OP, Y_ON = Y_ROW + PAIR_FW + 0.8, Y_ROW + PAIR_FW + 2.4   # drain buses, 1.6 um apart (OP-ON
-                                    # coupling counts twice); no ring side under them
-Y_SP, Y_SN, Y_GP, Y_GN = Y_ROW - 1.2, Y_ROW - 2.0, Y_ROW - 2.8, Y_ROW - 3.6
-Y_LOAD = 55.4                       # load bodies (drain heads below, VDD heads above)
-Y_VDDB = 59.6                       # the loads' TopMetal1 VDD bar, 2 um
-# where each half meets the pair's nets (P side; the N side mirrored)
-X_GT = 84.9                         # GP trunk, Metal4: gate capacitor, clamps, GP bus
-X_SS = 86.0                         # SP or SN: a Metal2 + Metal3 stack at both bus levels
-X_DD = 86.5                         # OP or ON: Metal3 up to the coupling capacitor
-# the clamps, the tail capacitor and the coupling capacitor beside the pair
-X_CL1 = 83.4                        # the clamps' ring outer right edge
-Y_CLN, Y_CLP = 43.2, 53.16          # ring outer bottom: hv NMOS, hv PMOS clamp
-X_CS, Y_CS = 44.7, 43.5             # tail capacitor's MIM, lower-left
-Y_SPL = 48.4                        # SP line (Metal3) from the tail capacitor to X_SS
-X_CC, Y_CC = 68.4, 64.6             # coupling capacitor's MIM, lower-left
-Y_OPV = 62.9                        # OP's via to TopMetal1 below the coupling capacitor
-X_RB, Y_RB, RB_PITCH = 51.0, 67.0, 1.8   # follower gate rhigh segments
+Y_ROW1 = 50.0                       # the first row's active, bottom edge (drains up)
+Y_OP, Y_ON = Y_ROW1 + PAIR_FW + 0.45, Y_ROW1 + PAIR_FW + 2.05  # drain buses shared by both rows,
+                                    # 1.6 um apart: OP on Metal3, ON on Metal1 (XM1's drain stripes
+                                    # run on into it), so the stubs that cross the other bus cross
+                                    # it two levels apart (OP-ON coupling counts twice)
+Y_ROW2 = Y_ON + 0.75                # the second row's active, bottom edge (drains down)
+# sources and gates below the first row and above the second, each half's source next to its own
+# gate (SP, GP, SN, GN outward): one P-N pair of neighbouring buses, not three
+Y_SP, Y_GP, Y_SN, Y_GN = (Y_ROW1 - GATE_GAP - d for d in (0.9, 1.7, 2.5, 3.3))
+Y_SP2, Y_GP2, Y_SN2, Y_GN2 = (Y_ROW2 + PAIR_FW + GATE_GAP + d for d in (0.9, 1.7, 2.5, 3.3))
+Y_LOAD = Y_GN2 + 1.2                # load bodies (drain heads below, VDD heads above)
+Y_VDDL = Y_LOAD + LOAD_L + 0.28     # the loads' VDD heads, joined across the axis
+# where each half meets the pair's nets (P side; the N side mirrored), outward from the rows
+X_DD = 80.2                         # OP or ON: Metal3 up the rows' end to the load and the capacitor
+X_GT = 79.0                         # GP trunk, Metal4: gate rhigh, gate capacitor, clamps, both GP buses
+                                    # (between OP and SP: OP-GP is in phase, OP-SP is not)
+X_SS = 77.6                         # SP or SN: Metal3 up the rows' end and out to the tail capacitor
+Y_SPR = 68.5                        # SP (Metal3) out from X_SS to the channel beside the capacitors
+X_SPC = 51.8                        # SP up that channel to the tail capacitor
+Y_RJ1, Y_RJ2 = Y_SP2 - 0.8, Y_LOAD + 0.6   # OP's riser on Metal1 between them (past the top buses)
+Y_OPV = 69.6                        # OP's via to TopMetal1 under the coupling capacitor
+# the coupling capacitor over the pair's side, the tail capacitor over the gate capacitor
+X_CC, Y_CC = 60.9, 78.4             # coupling capacitor's MIM, lower-left (11.6 um between the two;
+                                    # its top edge under the follower's gate bar)
+X_CS, Y_CS = 6.8, 88.9              # tail capacitor's MIM, lower-left (3.1 um over the gate capacitor)
+X_RB, Y_RB, RB_PITCH = 47.6, 95.0, 1.8   # follower gate rhigh under the tail capacitor: the gate
+                                    # end's segment (next to the coupling capacitor), body bottom, pitch
 # followers, sinks and the local bias at the top, side by side across the axis
-Y_SF = 94.5                         # followers' active
-Y_SK = Y_SF + 6.0                   # sinks' active
-Y_OUT = Y_SF + PAIR_FW + 1.7        # OUT bus (Metal3) between them
+Y_SF = 112.6                        # followers' active, their gate bar on the capacitor's top edge
+Y_SK = Y_SF + PAIR_FW + 1.8         # sinks' active, 1.8 um over the followers' (short OUT stubs)
+Y_OUT = Y_SF + PAIR_FW + 1.1        # OUT bus (Metal3) between the followers' drain comb and the sinks
 Y_VSSK = Y_SK + 2.0 + 1.2           # the sinks' VSS bus (Metal2)
-X_OUT = 77.5                        # OUT up to the core's top edge (Metal3)
+X_OUT = 59.3                        # OUT up to the core's top edge (Metal3), beside the sink
 Y_BN = Y_SK + 5.0                   # XBD, XBN active
 Y_BP = Y_BN + 3.5                   # XBP, XBQ active (10 um fingers)
-Y_VDD0 = Y_BP + 11.0                # the VDD rail (TopMetal2, 6 um): the stages' 1 A at 9 TopVia2
+Y_VDD0 = Y_BP + 11.0                # the VDD rail (TopMetal2, 6 um): the VDD edge strap at 9 TopVia2
 Y_VSS0 = Y_VDD0 + 11.0              # the top VSS rail (TopMetal2, 3 um; 5 um from the VDD rail)
 Y_TOP = Y_VSS0 + 3.5                # the core's top edge
 
@@ -401,9 +430,17 @@ def stage_ports(esd, ox, oy):
     return {k: Box(ox - v[1].x1, oy + v[1].y0, ox - v[1].x0, oy + v[1].y1) for k, v in esd.ports.items()}
 
 
+def chain(c, heads):
+    """Join resistor segments in series (Metal1): tops of 0-1, bottoms of 1-2, and so on."""
+    for k in range(len(heads) - 1):
+        a_, b_ = (heads[k][1], heads[k + 1][1]) if k % 2 == 0 else (heads[k][0], heads[k + 1][0])
+        rect(c, kit.METAL1, Box(a_.x0, min(a_.y0, b_.y0), b_.x1, max(a_.y1, b_.y1)))
+
+
 def build_half(pc, esd):
-    """The P side: two pi stages, termination, gate capacitor, gate rhigh and clamps, tail
-    capacitor, coupling capacitor, gate bias, follower and sink. Returns (Block, points)."""
+    """The P side: two pi stages, termination, gate rhigh, gate capacitor and clamps, tail
+    capacitor with the follower gate rhigh under it, coupling capacitor, follower and sink.
+    Returns (Block, points)."""
     blk = Block("imapi_half")
     c = blk.cell
     pt = {}
@@ -425,13 +462,18 @@ def build_half(pc, esd):
         land = Box(max(0.5, vs.x0 - 3.5), 0.5, vs.x1 + 0.3, vs.y0 + 1.0)
         rect(c, kit.TOPMETAL1, land)
         kit.cut_array(c, kit.TOPVIA2, Box(land.x0, 0.5, land.x1, 5.0).grow(-0.5), 0.9, 1.06)
-        # VDD strap up to the VDD rail, landing on it with 9 TopVia2 cuts (1 A)
-        vd = e["VDD"]
-        rect(c, kit.TOPMETAL1, Box(vd.x0, vd.y0, vd.x1, Y_VDD0 + 6.0))
-        land = Box(vd.x0 - 2.0, Y_VDD0, vd.x1 + 2.0, Y_VDD0 + 6.0)
-        rect(c, kit.TOPMETAL1, land)
-        kit.cut_array(c, kit.TOPVIA2, Box(max(land.x0, EDGE + 2.5), land.y0, land.x1, land.y1).grow(-0.5),
-                      0.9, 1.06)
+    # VDD: both stages' straps onto a bar over the stages' tops, which runs up the core's edge under
+    # the VSS edge rail (away from the capacitors' TopMetal1) and lands on the VDD rail with 9
+    # TopVia2 cuts (1 A; the bar and the edge strap 3 um of TopMetal1 each, 1.2 A)
+    vd, vd2 = stages[0]["VDD"], stages[1]["VDD"]
+    for v in (vd, vd2):
+        rect(c, kit.TOPMETAL1, Box(v.x0, v.y0, v.x1, Y_VDDS + 3.0))
+    rect(c, kit.TOPMETAL1, Box(0.5, Y_VDDS, vd2.x1, Y_VDDS + 3.0))
+    rect(c, kit.TOPMETAL1, Box(0.5, Y_VDDS, 0.5 + ESD_IO_W, Y_VDD0 + 6.0))
+    land = Box(0.5, Y_VDD0, vd.x1 + 2.0, Y_VDD0 + 6.0)
+    rect(c, kit.TOPMETAL1, land)
+    kit.cut_array(c, kit.TOPVIA2, Box(max(land.x0, EDGE + 2.5), land.y0, land.x1, land.y1).grow(-0.5),
+                  0.9, 1.06)
     io2 = stages[1]["IO"]
     # termination XRP: P2 head below on a stack (its share of the event), VCM head above
     rt = pc.get("rppd", w=f"{TERM_W:g}u", l=f"{TERM_L:g}u", b=0)
@@ -439,20 +481,30 @@ def build_half(pc, esd):
     stack(c, Box(t_p2.x0, Y_FEED, t_p2.x1, t_p2.y1), M1, TM1)
     rect(c, kit.TOPMETAL1, Box(io2.x0, Y_FEED, t_p2.x1, Y_FEED + 2.0))
     pt["VCM"] = t_vcm
-    # gate capacitor XCBP: TopMetal1 (P2) joined to stage 2's IO, Metal5 (MINUS) the gate GP
+    # gate rhigh XRGP: RG_SEG segments in series above the termination, the VGB end below on the
+    # axis side (the core's VGB pin), the gate end above under the GP trunk
+    seg = round(RG_L / RG_SEG / 0.005) * 0.005
+    rg = pc.get("rhigh", w=f"{RG_W:g}u", l=f"{seg:.3f}u", b=0)
+    heads = [res(blk, rg, X_RG - k * RG_PITCH, Y_RG)[0] for k in range(RG_SEG)]
+    chain(c, heads)
+    if RG_SEG % 2 == 0:
+        raise ValueError("RG_SEG must be odd: the VGB end below, the gate end above")
+    v_end, g_end = heads[0][0], heads[-1][1]
+    xv = v_end.x1 + 0.65
+    rect(c, kit.METAL1, Box(v_end.x0, v_end.y0, xv + 0.145, v_end.y1))
+    kit.via(c, xv, v_end.cy, M1, M2)
+    hwire(c, M2, xv, XC, v_end.cy, 0.4)
+    pt["VGB"] = v_end.cy
+    rect(c, kit.METAL1, Box(g_end.x0, g_end.y0, X_GT + 0.145, g_end.y1))
+    kit.via(c, X_GT, g_end.cy, M1, M4)
+    # gate capacitor XCBP over the stages: TopMetal1 (P2) bridged from stage 2's IO along the
+    # stages' tops, Metal5 (MINUS) the gate GP
     cb = pc.get("cmim", w=f"{CB_W:g}u", l=f"{CB_W:g}u")
     cb_top, cb_bot = cap(blk, cb, X_CB, Y_CB)
-    rect(c, kit.TOPMETAL1, Box(io2.x1 - 0.5, cb_top.y0, cb_top.x0 + 0.8, io2.y1))
-    # gate rhigh XRGP on its side under the capacitor: P2 on the left, GP on the right
-    rg = pc.get("rhigh", w=f"{RG_W:g}u", l=f"{RG_L:g}u", b=0)
-    (g_gp, g_p2), _ = res(blk, rg, X_RG, Y_RG, rot90=True)
-    xv = g_p2.x0 - 0.8
-    rect(c, kit.METAL1, Box(xv - 0.15, g_p2.y0, g_p2.x1, g_p2.y1))
-    kit.via(c, xv, g_p2.cy, M1, TM1)
-    rect(c, kit.TOPMETAL1, Box(io2.x0, Y_FEED, xv + 0.9, g_p2.cy + 0.85))
-    rect(c, kit.METAL1, Box(g_gp.x0, g_gp.y0, g_gp.x1 + 1.5, g_gp.y1))
-    stack(c, Box(g_gp.x1 + 0.4, g_gp.y0 - 0.2, g_gp.x1 + 1.5, cb_bot.y0 + 0.5), M1, M5)
-    # clamps on GP above the capacitor: hv NMOS to VSS, hv PMOS to VDD, each in its ring
+    rect(c, kit.TOPMETAL1, Box(io2.x0, io2.y1 - 1.0, io2.x1, Y_VDDS + 3.0))
+    rect(c, kit.TOPMETAL1, Box(cb_top.x1 - 2.0, Y_VDDS, io2.x1, Y_VDDS + 3.0))
+    rect(c, kit.TOPMETAL1, Box(cb_top.x1 - 2.0, Y_VDDS, cb_top.x1, cb_top.y0 + 1.5))
+    # clamps on GP beside the capacitor: hv NMOS to VSS, hv PMOS to VDD, each in its ring
     yb_n, ring_n, box_n = hv_clamp(pc, blk, "n", X_CL1, Y_CLN)
     yb_p, ring_p, box_p = hv_clamp(pc, blk, "p", X_CL1, Y_CLP)
     if abs(ring_n.x1 - X_CL1) > 0.01 or abs(ring_p.x1 - X_CL1) > 0.01:
@@ -460,60 +512,78 @@ def build_half(pc, esd):
     for yb, ring in ((yb_n, ring_n), (yb_p, ring_p)):
         bus(c, M2, ring.x0 + 1.0, X_GT + 0.145, yb)
         kit.via(c, X_GT, yb, M2, M4)
-    # GP trunk (Metal4): the capacitor's Metal5 plate, the clamps' drains, the pair's GP bus
-    kit.via(c, X_GT, cb_bot.y1 - 0.6, M4, M5)
-    vwire(c, M4, X_GT, cb_bot.y1 - 0.6, yb_p)
-    pt["GP"] = Box(X_GT - 0.1, Y_GN - 1.5, X_GT + 0.1, Y_GN - 0.5)
+    # GP trunk (Metal4): the gate rhigh's end, the capacitor's Metal5 plate, the clamps' drains,
+    # the pair's two GP buses (and on the N side the GN buses' vias)
+    hwire(c, M5, cb_bot.x1 - 1.0, X_GT, Y_GPF, 0.4)
+    kit.via(c, X_GT, Y_GPF, M4, M5)
+    vwire(c, M4, X_GT, g_end.cy, max(Y_GN2, yb_p))
+    rect(c, kit.METAL4, Box(X_GT - 0.145, Y_GN2 - 0.25, X_GT + 0.145, yb_p + 0.25))   # the vias' pads
+    pt["GP"] = Box(X_GT - 0.1, Y_VDDS, X_GT + 0.1, Y_VDDS + 1.0)
     # NMOS clamp's ring to the tails' VSS bar (Metal1, met on the axis by the core)
-    rect(c, kit.METAL1, Box(ring_n.x1 - TAP_W, Y_TAIL - 0.5, XC - 11.0, Y_TAIL - 0.2))
-    # PMOS clamp's ring to the first load's VDD head (Metal2)
-    kit.via(c, ring_p.x1 - TAP_W / 2, Y_LOAD + LOAD_L + 0.4, M1, M2)
-    hwire(c, M2, ring_p.x1 - TAP_W / 2, XC - 9.1, Y_LOAD + LOAD_L + 0.4, 0.4)
-    # tail capacitor XCS1: TopMetal1 (SP) out to a stack and the SP line; Metal5 (VSS) down
-    cs = pc.get("cmim", w=f"{CS_W:g}u", l=f"{CS_W:g}u")
+    rect(c, kit.METAL1, Box(ring_n.x1 - TAP_W, Y_TAIL - 0.43, ring_n.x1, ring_n.y0 + TAP_W))
+    rect(c, kit.METAL1, Box(ring_n.x1 - TAP_W, Y_TAIL - 0.43, XC - 27.5, Y_TAIL - 0.13))
+    # PMOS clamp's ring to the loads' VDD heads (Metal2)
+    kit.via(c, ring_p.x1 - TAP_W / 2, ring_p.y1 - TAP_W / 2, M1, M2)
+    vwire(c, M2, ring_p.x1 - TAP_W / 2, ring_p.y1 - TAP_W / 2, Y_VDDL, 0.4)
+    hwire(c, M2, ring_p.x1 - TAP_W / 2, XC - 19.0, Y_VDDL, 0.4)
+    # tail capacitor XCS1 over the gate capacitor: TopMetal1 (SP) from the SP line, Metal5 (VSS)
+    # up to the top VSS rail
+    cs = pc.get("cmim", w=f"{CS_W:g}u", l=f"{CS_L:g}u")
     cs_top, cs_bot = cap(blk, cs, X_CS, Y_CS)
-    xs = cs_bot.x1 + 1.1
-    kit.via(c, xs, Y_SPL, M3, TM1)
-    rect(c, kit.TOPMETAL1, Box(cs_top.x1 - 1.0, Y_SPL - 0.82, xs + 0.82, Y_SPL + 0.82))
-    hwire(c, M3, xs, X_SS, Y_SPL, 0.3)
-    stack(c, Box(X_SS - 0.25, Y_SN - 0.3, X_SS + 0.25, Y_SP + 0.3), M2, M3)   # meets SP or SN
-    stack(c, Box(cs_bot.x1 - 0.9, cs_bot.y0, cs_bot.x1, cs_bot.y0 + 0.8), M2, M5)
-    hwire(c, M2, cs_bot.x1 - 0.5, ring_n.x0 + TAP_W / 2, cs_bot.y0 + 0.4, 0.4)
-    kit.via(c, ring_n.x0 + TAP_W / 2, cs_bot.y0 + 0.4, M1, M2)
+    # SP line (Metal3): up the rows' end from both SP buses, out past the clamps, up the channel
+    # between the capacitors to a stack into the plate
+    vwire(c, M3, X_SS, Y_SN - 0.2, Y_SPR, 0.3)
+    for y in (Y_SP, Y_SP2):
+        kit.via(c, X_SS, y, M2, M3)                                 # meets SP or SN
+    hwire(c, M3, X_SPC, X_SS, Y_SPR, 0.3)
+    y_spv = cs_bot.y0 + 1.4
+    vwire(c, M3, X_SPC, Y_SPR, y_spv, 0.3)
+    kit.via(c, X_SPC, y_spv, M3, TM1)
+    rect(c, kit.TOPMETAL1, Box(cs_top.x1 - 1.0, y_spv - 0.82, X_SPC + 0.82, y_spv + 0.82))
+    xvc = cs_bot.x0 + 0.45                                          # VSS: up to the top rail
+    stack(c, Box(cs_bot.x0, cs_bot.y1 - 0.8, cs_bot.x0 + 0.9, cs_bot.y1), M2, M5)
+    rect(c, kit.METAL2, Box(xvc - 0.3, cs_bot.y1 - 0.8, xvc + 0.3, Y_VSS0 + 1.5))
+    stack(c, Box(xvc - 1.0, Y_VSS0 + 0.3, xvc + 1.0, Y_VSS0 + 2.7), M2, TM2)
     # coupling capacitor XCP: TopMetal1 (OP) down to OP's Metal3, Metal5 (MINUS) the follower gate
     cc = pc.get("cmim", w=f"{CC_W:g}u", l=f"{CC_W:g}u")
     cc_top, cc_bot = cap(blk, cc, X_CC, Y_CC)
+    # OP's riser: Metal3 from the drain band, Metal1 across the second row's buses (on the N side
+    # SN2 is Metal3) to the load's drain heads, Metal3 on to the capacitor
     kit.via(c, X_DD, Y_ON, M2, M3)                     # meets ON on the N side
-    vwire(c, M3, X_DD, Y_OP, Y_OPV)
+    vwire(c, M3, X_DD, Y_OP, Y_RJ1)
+    kit.via(c, X_DD, Y_RJ1, M1, M3)
+    vwire(c, M1, X_DD, Y_RJ1, Y_RJ2)
+    kit.via(c, X_DD, Y_RJ2, M1, M3)
+    vwire(c, M3, X_DD, Y_RJ2, Y_OPV)
     kit.via(c, X_DD, Y_OPV, M3, TM1)
     rect(c, kit.TOPMETAL1, Box(X_DD - 0.82, Y_OPV - 0.82, X_DD + 0.82, cc_top.y0 + 1.0))
-    # follower gate bias: rhigh from VDD to the gate in RB_SEG segments in series beside the
-    # capacitor; both ends below: VDD to stage 2's VDD strap, the gate into the Metal5 plate
+    # follower gate bias: rhigh from VDD to the gate in RB_SEG segments in series under the tail
+    # capacitor (its Metal5 is VSS); the gate end below, next to the coupling capacitor, into its
+    # Metal5 plate (Metal2); the VDD end above, out to the VDD edge strap (Metal2)
     seg_l = round(RB_L / RB_SEG / 0.005) * 0.005
     rb = pc.get("rhigh", w=f"{RB_W:g}u", l=f"{seg_l:.3f}u", b=0)
-    heads = [res(blk, rb, X_RB + k * RB_PITCH, Y_RB)[0] for k in range(RB_SEG)]
-    for k in range(RB_SEG - 1):
-        a_, b_ = (heads[k][1], heads[k + 1][1]) if k % 2 == 0 else (heads[k][0], heads[k + 1][0])
-        rect(c, kit.METAL1, Box(a_.x0, min(a_.y0, b_.y0), b_.x1, max(a_.y1, b_.y1)))
-    if RB_SEG % 2:
-        raise ValueError("RB_SEG must be even: both ends of the bias resistor below")
-    vdd_end, g_end = heads[0][0], heads[-1][0]
-    yv = vdd_end.y0 - 0.5
-    rect(c, kit.METAL1, Box(vdd_end.x0, yv - 0.25, vdd_end.x1, vdd_end.y1))
-    kit.via(c, vdd_end.cx, yv, M1, M2)
-    vd2 = stages[1]["VDD"]
-    hwire(c, M2, vd2.cx, vdd_end.cx, yv, 0.4)
-    kit.via(c, vd2.cx, yv, M2, TM1)
-    xg = cc_bot.x0 + 0.4
-    rect(c, kit.METAL1, Box(g_end.x0, g_end.y0, xg + 0.2, g_end.y1))
-    kit.via(c, xg, g_end.cy, M1, M5)
+    heads = [res(blk, rb, X_RB - k * RB_PITCH, Y_RB)[0] for k in range(RB_SEG)]
+    chain(c, heads)
+    if RB_SEG % 2 == 0:
+        raise ValueError("RB_SEG must be odd: the gate end below, the VDD end above")
+    g_end, vdd_end = heads[0][0], heads[-1][1]
+    xg = g_end.x1 + 0.65
+    rect(c, kit.METAL1, Box(g_end.x0, g_end.y0, xg + 0.145, g_end.y1))
+    kit.via(c, xg, g_end.cy, M1, M2)
+    hwire(c, M2, xg, cc_bot.x0 + 0.6, g_end.cy, 0.2)
+    kit.via(c, cc_bot.x0 + 0.6, g_end.cy, M2, M5)
+    xv = vdd_end.x0 - 0.65
+    rect(c, kit.METAL1, Box(xv - 0.145, vdd_end.y0, vdd_end.x1, vdd_end.y1))
+    kit.via(c, xv, vdd_end.cy, M1, M2)
+    hwire(c, M2, 0.5 + ESD_IO_W / 2, xv, vdd_end.cy, 0.4)
+    kit.via(c, 0.5 + ESD_IO_W / 2, vdd_end.cy, M2, TM1)
     # follower XMP: drains to VDD on a Metal1 comb above (the core joins it on the axis), sources
     # to OUT (Metal3), the gate bar below on a stack into the capacitor's Metal5 plate
     sf = pc.get("nmos", w=f"{SF_W:g}u", l=f"{SF_L:g}u", ng=SF_NG)
     x_sf = XC - 0.3 - sf.active.w
     a_f, st_f, gb = mos(blk, sf, x_sf, Y_SF, [None if k % 2 == 0 else (M3, Y_OUT)
                                               for k in range(SF_NG + 1)], ("lo", None, None), ends=True)
-    stack(c, Box(cc_bot.x1 - 1.5, cc_bot.y1 - 0.4, cc_bot.x1 - 0.1, gb.y1), M1, M5)
+    stack(c, Box(cc_bot.x1 - 0.8, cc_bot.y1 - 0.4, cc_bot.x1 - 0.2, gb.y1), M1, M5)
     comb = Box(a_f.x0, a_f.y1 + 0.35, XC, a_f.y1 + 0.65)
     rect(c, kit.METAL1, comb)
     for k, st in enumerate(st_f):
@@ -524,9 +594,10 @@ def build_half(pc, esd):
     sk = pc.get("nmos", w=f"{SK_W:g}u", l=f"{SK_L:g}u", ng=SK_NG)
     x_sk = XC - 0.3 - sk.active.w
     a_s, _, gs = mos(blk, sk, x_sk, Y_SK, [(M2, Y_VSSK) if k % 2 == 0 else (M3, Y_OUT)
-                                           for k in range(SK_NG + 1)], ("hi", None, None), ends=True)
+                                           for k in range(SK_NG + 1)], ("hi", None, None), ends=True,
+                      gap=GATE_GAP)
     bus(c, M2, X_OUT + 0.4, XC, Y_VSSK)
-    bus(c, M3, X_OUT - 0.1, a_f.x1 - 0.3, Y_OUT)
+    bus(c, M3, X_OUT - 0.1, st_f[-2].cx + 0.15, Y_OUT, 0.3)
     pt["NB2"] = gs
     # OUT: Metal3 up to the top edge
     vwire(c, M3, X_OUT, Y_OUT, Y_TOP - 0.1)
@@ -574,100 +645,124 @@ def build_core(pc, esd):
     ports["VSS"] = (kit.TOPMETAL2, Box(0.5, 0.5, 10.5, 5.0))
     ports["VDD"] = (kit.TOPMETAL2, Box(EDGE + 2.5, Y_VDD0, EDGE + 12.5, Y_VDD0 + 6.0))
     rect(c, kit.TOPMETAL2, Box(XC - SPINE / 2, 0.5, XC + SPINE / 2, Y_TAIL + 3.7))
-    rect(c, kit.TOPMETAL2, Box(XC - SPINE / 2, Y_VDDB, XC + SPINE / 2, Y_VDD0 + 1.0))
+    rect(c, kit.TOPMETAL2, Box(XC - SPINE / 2, Y_VDDL - 0.15, XC + SPINE / 2, Y_VDD0 + 1.0))
     # VCM: the terminations' heads meet on the axis
     t = pt["VCM"]
     rect(c, kit.METAL1, Box(t.x0, t.y0, 2 * XC - t.x0, t.y1))
     ports["VCM"] = (kit.METAL1, Box(XC - 1.0, t.y0, XC + 1.0, t.y1))
-    # ---- tails: XRT1 (A, SP) and XRT2 (B, SN) as halves in parallel, ABBA under the row ----
+    # VGB: from the pad edge up the axis (Metal2, under the VSS spine) to the gate rhigh's ends
+    rect(c, kit.METAL2, Box(XC - 0.2, 0.0, XC + 0.2, pt["VGB"] + 0.2))
+    ports["VGB"] = (kit.METAL2, Box(XC - 0.2, 0.0, XC + 0.2, 1.0))
+    # ---- the pair: two rows of 4-finger units, the first (PAIR_ROWS[0]) with its drains up, the
+    # second (PAIR_ROWS[1]) above it with its drains down onto the same OP and ON buses;
+    # neighbours of one device in one active, a 2-finger dummy at each end, one substrate-tie ring ----
+    xs_ = {"A": ([], [], []), "B": ([], [], [])}     # drains of both rows; row 1's sources
+    rows = []
+    for order, y, up in ((PAIR_ROWS[0], Y_ROW1, True), (PAIR_ROWS[1], Y_ROW2, False)):
+        ysp, ysn, ygp, ygn = (Y_SP, Y_SN, Y_GP, Y_GN) if up else (Y_SP2, Y_SN2, Y_GP2, Y_GN2)
+        side = "lo" if up else "hi"
+        runs = []
+        for ch in order:
+            if runs and runs[-1][0] == ch:
+                runs[-1][1] += 1
+            else:
+                runs.append([ch, 1])
+        row = [("D", PAIR_DUMMY)] + [(ch, PAIR_UNIT * n) for ch, n in runs] + [("D", PAIR_DUMMY)]
+        devs = [pc.get("nmos", w=f"{PAIR_FW * n:g}u", l=f"{PAIR_L:g}u", ng=n) for _, n in row]
+        width = sum(d.active.w for d in devs) + PAIR_GAP * (len(devs) - 1)
+        x = kit.snap(XC - width / 2)
+        acts = []
+        src, gts = {"A": [], "B": []}, {"A": [], "B": []}
+        for (ch, ng), dev in zip(row, devs):
+            if ch == "D":          # dummy: every terminal on VSS (Metal1)
+                a, st, gb = mos(blk, dev, x, y, [None] * (ng + 1), (side, None, None), gap=GATE_GAP)
+                rect(c, kit.METAL1, Box(a.x0 + 0.07, min(gb.y0, a.y0), a.x1 - 0.07, max(gb.y1, a.y1)))
+            else:
+                if ch == "A":      # XM1: sources SP (Metal2), drains ON (Metal1), gate GP (Metal4)
+                    sd = [(M2, ysp) if j % 2 == 0 else (M1, Y_ON) for j in range(ng + 1)]
+                    g = (side, M4, ygp)
+                else:              # XM2: sources SN (Metal3), drains OP (Metal3), gate GN (Metal5)
+                    sd = [(M3, ysn) if j % 2 == 0 else (M3, Y_OP) for j in range(ng + 1)]
+                    g = (side, M5, ygn)
+                a, st, gb = mos(blk, dev, x, y, sd, g, ends=True, tap="drain", gap=GATE_GAP)
+                src[ch].extend(s.cx for s in st[0::2])
+                xs_[ch][1].extend(s.cx for s in st[1::2])
+                gts[ch].append(st[1].cx)
+                if up:
+                    xs_[ch][0].extend(s.cx for s in st[0::2])
+            acts.append(a)
+            x = kit.snap(a.x1 + PAIR_GAP)
+        rows.append(acts)
+        # sources and gates: each net runs to the side where its half meets it (mirrored meeting
+        # points): SP and GP left, SN and GN right
+        bus(c, M2, X_SS - 0.25, max(src["A"]) + 0.1, ysp)                   # SP
+        bus(c, M3, min(src["B"]) - 0.1, 2 * XC - X_SS + 0.25, ysn)          # SN
+        bus(c, M4, X_GT - 0.1, max(gts["A"]) + 0.1, ygp)                    # GP, on the trunk
+        bus(c, M5, min(gts["B"]) - 0.1, 2 * XC - X_GT + 0.31, ygn)          # GN, onto the trunk
+        kit.via(c, 2 * XC - X_GT, ygn, M4, M5)
+    (sa, da, _), (sb, db, _) = xs_["A"], xs_["B"]
+    bus(c, M3, X_DD - 0.1, max(db) + 0.1, Y_OP, 0.3)              # OP: left
+    bus(c, M1, min(da) - 0.1, max(da) + 0.75, Y_ON, 0.3)          # ON: Metal1 over the rows,
+    kit.via(c, max(da) + 0.6, Y_ON, M1, M2)                        # then Metal2 out to the right
+    bus(c, M2, max(da) + 0.45, 2 * XC - X_DD + 0.145, Y_ON, 0.3)
+    # ring: substrate ties around both rows, joined to the dummies
+    xa, xb = rows[0][0].x0, rows[0][-1].x1
+    inner = Box(xa - 0.8, Y_ROW1 - GATE_GAP - 0.65, xb + 0.8, Y_ROW2 + PAIR_FW + GATE_GAP + 0.65)
+    outer = kit.tap_ring(c, inner, TAP_W, "p")
+    for acts, yb in ((rows[0], Y_ROW1 - GATE_GAP - 0.18), (rows[1], Y_ROW2 + PAIR_FW + GATE_GAP + 0.18)):
+        rect(c, kit.METAL1, Box(inner.x0, yb - 0.18, acts[0].x1 - 0.07, yb + 0.18))
+        rect(c, kit.METAL1, Box(acts[-1].x0 + 0.07, yb - 0.18, inner.x1, yb + 0.18))
+    # ---- tails: XRT1 (A, SP) and XRT2 (B, SN) as halves in parallel, ABBA under the first row,
+    # each head down to its bus in line with a source wire of the same net where one is over it ----
     rt = pc.get("rppd", w=f"{TAIL_W / 2:g}u", l=f"{TAIL_L:g}u", b=0)
     pitch = TAIL_W / 2 + 1.0
     xs = [XC - 2 * pitch + 0.5 + k * pitch for k in range(len(TAIL_ORDER))]
     for x0, ch in zip(xs, TAIL_ORDER):
         (hb, ht), _ = res(blk, rt, x0, Y_TAIL)
         m, yb = (M2, Y_SP) if ch == "A" else (M3, Y_SN)
-        stack(c, Box(ht.cx - 0.8, ht.y0, ht.cx + 0.8, ht.y1), M1, m)      # 1.2 mA: three cuts
-        rect(c, kit.METALS[m], Box(ht.cx - 0.3, ht.y0, ht.cx + 0.3, yb))
+        inner = [x for x in xs_[ch][0] if ht.x0 + 0.85 <= x <= ht.x1 - 0.85]
+        if inner:
+            xd = min(inner, key=lambda x: abs(x - ht.cx))
+        else:                       # an outer half: its inner end, the bus run out to it
+            xd = ht.x1 - 0.85 if ht.cx < XC else ht.x0 + 0.85
+            xn = min(xs_[ch][0], key=lambda x: abs(x - xd))
+            bus(c, m, min(xd, xn) - 0.3, max(xd, xn) + 0.1, yb)
+        stack(c, Box(xd - 0.8, ht.y0, xd + 0.8, ht.y1), M1, m)             # 2.1 mA: three cuts
+        rect(c, kit.METALS[m], Box(xd - 0.3, ht.y0, xd + 0.3, yb))
     rect(c, kit.METAL1, Box(xs[0], Y_TAIL - 0.6, xs[-1] + TAIL_W / 2, Y_TAIL - 0.13))   # VSS heads
-    # ---- the pair: 2-finger units in PAIR_ORDER, neighbours of one device in one active,
-    # a dummy unit at each end, all in a substrate-tie ring ----
-    runs = []
-    for ch in PAIR_ORDER:
-        if runs and runs[-1][0] == ch:
-            runs[-1][1] += 1
-        else:
-            runs.append([ch, 1])
-    row = [("D", 1)] + runs + [("D", 1)]
-    devs = [pc.get("nmos", w=f"{PAIR_FW * PAIR_UNIT * n:g}u", l=f"{PAIR_L:g}u", ng=PAIR_UNIT * n)
-            for _, n in row]
-    width = sum(d.active.w for d in devs) + PAIR_GAP * (len(devs) - 1)
-    x = kit.snap(XC - width / 2)
-    acts = []
-    xs_ = {"A": ([], [], []), "B": ([], [], [])}     # sources, drains, gate taps
-    for (ch, n), dev in zip(row, devs):
-        ng = PAIR_UNIT * n
-        if ch == "D":          # dummy: every terminal on VSS (Metal1)
-            a, st, gb = mos(blk, dev, x, Y_ROW, [None] * (ng + 1), ("lo", None, None))
-            rect(c, kit.METAL1, Box(a.x0 + 0.07, gb.y0, a.x1 - 0.07, a.y1))
-        else:
-            if ch == "A":      # XM1: sources SP (Metal2 down), drains ON (Metal2 up), gate GP (Metal4)
-                sd = [(M2, Y_SP) if j % 2 == 0 else (M2, Y_ON) for j in range(ng + 1)]
-                g = ("lo", M4, Y_GP)
-            else:              # XM2: sources SN (Metal3 down), drains OP (Metal3 up), gate GN (Metal5)
-                sd = [(M3, Y_SN) if j % 2 == 0 else (M3, Y_OP) for j in range(ng + 1)]
-                g = ("lo", M5, Y_GN)
-            a, st, gb = mos(blk, dev, x, Y_ROW, sd, g, ends=True, tap="drain")
-            xs_[ch][0].extend(s.cx for s in st[0::2])
-            xs_[ch][1].extend(s.cx for s in st[1::2])
-            xs_[ch][2].append(st[1].cx)
-        acts.append(a)
-        x = kit.snap(a.x1 + PAIR_GAP)
-    xa, xb = acts[0].x0, acts[-1].x1
-    # buses: each net runs to the side where its half meets it (mirrored meeting points)
-    (sa, da, ga), (sb, db, gb_) = xs_["A"], xs_["B"]
-    bus(c, M2, X_SS - 0.25, max(sa) + 0.1, Y_SP)                  # SP: left
-    bus(c, M3, min(sb) - 0.1, 2 * XC - X_SS + 0.25, Y_SN)         # SN: right
-    bus(c, M4, X_GT - 0.1, max(ga) + 0.1, Y_GP)                   # GP: left, on the trunk
-    bus(c, M5, min(gb_) - 0.1, 2 * XC - X_GT + 0.31, Y_GN)        # GN: right, onto the trunk
-    kit.via(c, 2 * XC - X_GT, Y_GN, M4, M5)
-    bus(c, M3, X_DD - 0.1, max(db) + 0.1, Y_OP, 0.3)              # OP: left
-    bus(c, M2, min(da) - 0.1, 2 * XC - X_DD + 0.145, Y_ON, 0.3)   # ON: right
-    # ring: substrate ties around the row, joined to the dummies; VSS down the axis to the tails'
-    # VSS heads and the VSS spine
-    inner = Box(xa - 0.8, Y_ROW - 0.95, xb + 0.8, Y_ROW + PAIR_FW + 0.45)
-    outer = kit.tap_ring(c, inner, TAP_W, "p", top=False)
-    rect(c, kit.METAL1, Box(inner.x0, Y_ROW - 0.66, acts[0].x1 - 0.07, Y_ROW - 0.3))
-    rect(c, kit.METAL1, Box(acts[-1].x0 + 0.07, Y_ROW - 0.66, inner.x1, Y_ROW - 0.3))
     y0 = Y_TAIL - 0.6                       # the tails' current into the VSS spine: cut arrays
     column(c, {M1: Box(XC - 0.15, y0, XC + 0.15, outer.y0 + 0.2),
                M2: Box(XC - 0.3, y0, XC + 0.3, Y_SP - 0.5), M3: Box(XC - 0.3, y0, XC + 0.3, Y_SN - 0.5),
                M4: Box(XC - 0.3, y0, XC + 0.3, Y_GP - 0.5), M5: Box(XC - 0.4, y0, XC + 0.4, Y_GN - 0.5),
                TM1: Box(XC - 0.95, Y_TAIL - 0.5, XC + 0.95, Y_TAIL + 3.7),
                TM2: Box(XC - SPINE / 2, Y_TAIL - 0.5, XC + SPINE / 2, Y_TAIL + 3.7)})
-    # ---- loads: XRLP (A, ON) and XRLN (B, OP) as halves in parallel, ABBA above the row ----
+    # ---- loads: XRLN (B, OP) on the left and XRLP (A, ON) on the right, each as two halves in
+    # parallel over the second row; drain heads below, joined a load (Metal1) and met at the outer
+    # end by its drain's riser (its Metal1 section); VDD heads above, joined across the axis ----
     rl = pc.get("rppd", w=f"{LOAD_W / 2:g}u", l=f"{kit.snap(LOAD_L):g}u", b=0)
     pitch = LOAD_W / 2 + 1.0
     xs = [XC - 2 * pitch + 0.5 + k * pitch for k in range(len(LOAD_ORDER))]
-    for x0, ch in zip(xs, LOAD_ORDER):
-        (hb, ht), _ = res(blk, rl, x0, Y_LOAD)
-        m, yb = (M2, Y_ON) if ch == "A" else (M3, Y_OP)
-        # down onto the drain bus in line with a drain wire of the same net (no notch beside it)
-        xd = min((x for x in xs_[ch][1] if hb.x0 + 0.6 <= x <= hb.x1 - 0.6), key=lambda x: abs(x - hb.cx))
-        stack(c, Box(xd - 0.55, hb.y0, xd + 0.55, hb.y1), M1, m)          # 1.2 mA: two cuts
-        vwire(c, m, xd, hb.cy, yb)
-        land = Box(ht.x0 + 0.2, ht.y0, ht.x1 - 0.2, ht.y0 + 1.3)
-        rect(c, kit.METAL1, Box(ht.x0, ht.y0, ht.x1, land.y1))
-        stack(c, land, M1, TM1)
-    vddb = Box(xs[0] - 0.2, Y_VDDB, xs[-1] + LOAD_W / 2 + 0.2, Y_VDDB + 2.0)
-    rect(c, kit.TOPMETAL1, vddb)
-    spine = Box(XC - SPINE / 2, vddb.y0, XC + SPINE / 2, vddb.y0 + 4.0)     # the loads' current
-    rect(c, kit.TOPMETAL1, spine)
-    kit.cut_array(c, kit.TOPVIA2, spine.grow(-0.5), 0.9, 1.06)
+    hs = [res(blk, rl, x0, Y_LOAD)[0] for x0 in xs]
+    for k0, xr in ((0, X_DD), (2, 2 * XC - X_DD)):
+        a, b = hs[k0][0], hs[k0 + 1][0]
+        hb = Box(a.x0, a.y0, b.x1, a.y1)
+        rect(c, kit.METAL1, hb)
+        xe = hb.x0 + 0.3 if xr < XC else hb.x1 - 0.3
+        rect(c, kit.METAL1, Box(xr - 0.1, hb.y0, xe, hb.y1) if xr < XC else Box(xe, hb.y0, xr + 0.1, hb.y1))
+    vb = Box(hs[0][1].x0, hs[0][1].y0, hs[-1][1].x1, hs[-1][1].y1)
+    rect(c, kit.METAL1, vb)
+    rect(c, kit.METAL2, vb)
+    kit.cut_array(c, kit.VIA1, vb.grow(-0.05), 0.19, 0.29)
+    cv = Box(XC - 0.95, vb.y0, XC + 0.95, vb.y1)                             # the loads' 8.4 mA
+    column(c, {M2: cv, M3: Box(cv.x0, cv.y0, cv.x1, cv.y0 + 1.9), M4: Box(cv.x0, cv.y0, cv.x1, cv.y0 + 1.9),
+               M5: Box(cv.x0, cv.y0, cv.x1, cv.y0 + 1.9), TM1: Box(cv.x0, cv.y0, cv.x1, cv.y0 + 1.9),
+               TM2: Box(XC - SPINE / 2, cv.y0, XC + SPINE / 2, cv.y0 + 1.9)})
     # ---- followers' drains (the halves' combs meet on the axis) to the VDD spine; the sinks'
     # gate bars joined across the axis (NB2) ----
     comb = pt["comb"]
     cv = Box(XC - 0.55, comb.y0, XC + 0.55, comb.y0 + 0.9)                # the followers' current
-    column(c, {M1: cv, M2: cv, M3: cv, M4: cv, M5: cv,
+    c1 = Box(cv.x0, comb.y0, cv.x1, comb.y1)                              # clear of the sinks' stripes
+    column(c, {M1: c1, M2: c1, M3: cv, M4: cv, M5: cv,
                TM1: Box(XC - 0.95, comb.y0 - 0.5, XC + 0.95, comb.y0 + 1.4),
                TM2: Box(XC - SPINE / 2, comb.y0 - 0.5, XC + SPINE / 2, comb.y0 + 1.4)})
     gs = pt["NB2"]
@@ -685,7 +780,9 @@ def build_core(pc, esd):
     kit.contacts(c, tie.grow(-0.07))
     kit.via(c, tie.cx, tie.y0 + 0.25, M1, M2)
     vwire(c, M2, tie.cx, tie.y0 + 0.25, Y_VSSK)
-    rect(c, kit.METAL1, Box(dd.x0, g_d.y0, dd.x1, dd.y0 + 0.1))           # diode
+    for d in st_d[1::2]:
+        rect(c, kit.METAL1, Box(d.x0, g_d.y0, d.x1, d.y0 + 0.1))         # diode
+    rect(c, kit.METAL1, Box(g_d.x0, g_d.y0, st_d[-1].x1, g_d.y1))
     rect(c, kit.METAL1, Box(dd.x0, gs.y0, dd.x1, g_d.y1))                 # to the sinks' gates
     bn = pc.get("nmos", w=f"{BN_W:g}u", l=f"{BN_L:g}u", ng=BN_NG)
     a_n, st_n, g_n = mos(blk, bn, XC + 0.4, Y_BN, [(M2, Y_VSSK), None], ("lo", M4, Y_TOP - 0.1),
@@ -721,8 +818,8 @@ def build_core(pc, esd):
     vwire(c, M3, dd.cx, dd.y1 - 0.25, y_nb2)
     # labels: OP and ON on their buses, the pair's gates GP and GN on their trunks (the esd bench
     # probes them)
-    ports["OP"] = (kit.METAL3, Box(X_DD + 0.5, Y_OP - 0.2, X_DD + 1.5, Y_OP + 0.2))
-    ports["ON"] = (kit.METAL2, Box(2 * XC - X_DD - 1.5, Y_ON - 0.2, 2 * XC - X_DD - 0.5, Y_ON + 0.2))
+    ports["OP"] = (kit.METAL3, Box(X_DD + 0.5, Y_OP - 0.15, X_DD + 1.5, Y_OP + 0.15))
+    ports["ON"] = (kit.METAL2, Box(2 * XC - X_DD - 1.5, Y_ON - 0.15, 2 * XC - X_DD - 0.5, Y_ON + 0.15))
     ports["GP"] = (kit.METAL4, pt["GP"])
     ports["GN"] = (kit.METAL4, mx(pt["GP"]))
     blk.ports = ports

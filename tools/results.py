@@ -98,7 +98,7 @@ def main():
     out = [BEGIN, "", f"Made by {by}; the table itself is spec/table.md.", "",
            f"Netlist: '{core}' is imapi_top with the core "
            + ("from its layout (capacitance extraction)" if core != "schematic" else "as schematic")
-           + ", and the blocks outside it (pad models, VCM driver, bias, rail clamp), which are never "
+           + ", and the blocks outside it (pad models, VCM driver, gate bias, bias, rail clamp), which are never "
            "drawn, as schematics; 'model' is the Verilog-A model.", "",
            "| row | limit | worst | at | netlist | state |", "|---|---|---|---|---|---|"]
     for row in rows:

@@ -4,21 +4,23 @@ imapi is the ESD-protected, 50 Ω-terminated differential receive input of a 28 
 retimer lane (14 GBd, Nyquist 7 GHz) in IHP SG13G2, at 1.08 to 1.32 V and −40 to 85 °C. Each
 pad sits behind a two-stage π ESD network around a pad-stacked inductor; a 50 Ω termination to a
 driven common-mode node follows, then a source-degenerated differential pair (its gates coupled
-through 1.5 pF with 23 kΩ across it, and hv secondary clamps) and two source followers, AC-coupled at their gates, that drive the next stage (100 fF each). Every block is
-transistors on the kit (the pad and inductor model aside), hand-written SPICE in `ip/`, one block a
-file, each device with the reason for its size.
+from P2 through 2.3 pF, biased from their own node VGB through 1 MΩ, with hv secondary clamps)
+and two source followers, AC-coupled at their gates, that drive the next stage (100 fF each).
+Every block is transistors on the kit (the pad and inductor model aside), hand-written SPICE in
+`ip/`, one block a file, each device with the reason for its size.
 
 ```
       pad model (not drawn)                drawn core                           pad model (not drawn)
  PADP ─┬─[C_P branch, L_S+L_eddy, skin, C_B]─┬─ P2P ─┬─ 50 Ω ─ VCM ─ 50 Ω ─┬─ P2N ─┬─[same]─┬─ PADN
      [esd]                                 [esd]     │          │            │     [esd]    [esd]
-                                                     │   [VCM driver, cmim]  │
-                                  C ∥ R + hv clamps ─┤                       ├─ C ∥ R + hv clamps (gate protection)
-                                                     └─► degenerated pair ◄──┘
+                                                     │   [VCM driver: SSF, 12 pF]
+                                 2.3 pF + hv clamps ─┤                       ├─ 2.3 pF + hv clamps
+                              VGB ─ 1 MΩ ─ gate      └─► degenerated pair ◄──┘   gate ─ 1 MΩ ─ VGB
                                                     rppd loads to VDD  (OP, ON)
                                                   cmim ┤              ├ cmim   gates biased at VDD
                                                   [follower]      [follower]   through large resistors
                                                      OUTP ─┤100 fF  OUTN ─┤100 fF
+ VGB ◄─ replica of two pair fingers ◄─ beta multiplier on rppd
  IREF ─► bias mirror ─► NBIAS (follower sinks, VCM driver)
  VDD ─[RC-triggered rail clamp]─ VSS     [esd] = sg13_hv NMOS (G=S=B=VSS) ∥ sg13_hv PMOS (G=S=B=VDD)
 ```
@@ -29,7 +31,7 @@ Every row of the specification, at its worst corner over the five locked corners
 ss_hot, ss_hot_bcs, ff_cold; offset: every one of 100 mismatch samples at four corners), and the
 project's own rows. The netlist column says what was simulated: imapi_top with the core
 extracted from its layout (capacitance, fingers merged; `make extract`) and the blocks that are
-never drawn (pad model, VCM driver, bias, rail clamp) as schematics. signoff's own table calls
+never drawn (pad model, VCM driver, gate bias, bias, rail clamp) as schematics. signoff's own table calls
 every row "on the schematic" because those blocks have no layout. A row is met only where it
 holds at every corner; the others stand in `signoff/pending` with their reason and best figure.
 

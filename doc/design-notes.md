@@ -77,7 +77,10 @@ gate coupling adds nothing, -92 dBc at the gate, from a scratch rerun of the sam
 follower adds 0.5 dB. It scales with the output amplitude, and so with the gain (below): the
 same blocks with a load 7 % larger read -42.0 dBc.
 
-## Gain, bandwidth and the P2 budget
+## Gain, bandwidth and the P2 budget (second revision)
+
+This section, and the ESD and VCM sections below, describe the second revision (18-finger pair,
+gates on P2, the VCM loop) with its figures; the third revision's changes are in Gain closure.
 
 The pair (36 um, 2.46 mA a side, gm/ID 6.5 at tt) puts about 60 fF on its gate, which P2 sees
 through the 1.5 pF coupling; with stage 2 (about 81 fF) and the termination, P2 carries about
@@ -126,6 +129,125 @@ The worst corner is ss_hot_bcs, 9.81 GHz. The follower is the lever with the mos
 every 20 % of its current is about 0.7 GHz, and its V_GS with it the sinks' margin. A larger tail
 capacitor buys bandwidth at the cost of group delay: 0.76 pF gave 10.1 GHz at ss_hot and 5.2 ps
 of ripple at ss_cold, over the 5 ps stretch row.
+
+## Gain closure (third revision)
+
+The second revision met every binding row on the extracted core but the gain: -2.03 dB
+(ss_hot_bcs) to -0.50 dB (ss_hot) against 0 to +3 dB (sign-off run at 6d0c21c). The sections
+above describe that design; this one says what changed and why. The aims beyond the locked
+limits were: gain +0.3 to +2.7 dB in the nominal run and in every mismatch sample, bandwidth
+8.4 GHz or more at ss_hot, S11 -12 dB or better, HD3 -42 dBc or better, the gates 0.3 V inside
+both ESD limits, power 19 mW or less at tt. The attempts are in the design failures (fifth to
+seventh gain attempts); the figures of the final circuit are at the end of this section.
+
+**How the design was searched.** The search ran on the schematic with the extracted core's
+wiring (0575f3f) as one capacitor a node, scaled by 0.75: with that scale the unchanged circuit
+read -0.80 dB and 9.26 GHz at tt, -0.48 dB and 8.40 GHz at ss_hot (extracted: -0.82 dB, 9.25
+GHz; -0.50 dB, 8.33 GHz), and S11 0.6 to 0.8 dB worse than extracted. The scratch netlists are
+not committed; the circuit as committed was then drawn, extracted and signed off.
+
+### The pair's gate bias, VGB (review G1, G6)
+
+The gates take their DC from their own node VGB through 1 Mohm of rhigh each, no longer from P2
+through 23 kohm. With the resistor on P2 the gate followed P2 at DC and VCM set the pair's
+current (through R_T + 1/gm, about 90 ohm: 10 mV of VCM was 4 % of the current); on VGB the
+resistor and the coupling capacitor form a high-pass, at 1/(2 pi x 1 Mohm x 2.5 pF) = 64 kHz
+(rhigh's corners move it from 51 to 85 kHz), under the review's 200 kHz, and VCM no longer
+touches the pair's current.
+
+VGB is made by imapi_vgb: two fingers of the pair device (w = 2 um, l = 0.13 um, each its own
+instance), drain on gate, over 270 ohm, which is 24 times the tail's 11.25 ohm, fed with 11
+copies of the beta multiplier's current. The pair half (48 fingers) then runs at 24 times the
+replica's current: the same finger, density, L and tail resistance a finger, so VGB is the
+pair's gate voltage for that current at every corner. The beta multiplier (XQN1 : XQN2 = 1 : 8
+at L = 2 um, XQR = 4.9 kohm of rppd) moved here from the VCM driver unchanged but for its PMOS
+mirror: at L = 8 um its copy into the replica left saturation at 1.08 V and 85 C (design
+failures), at L = 2 um and the same area it keeps 80 mV. The current it sets goes as
+1/R(XQR) and so rises where the poly of the loads and tails is low.
+
+The replica's mismatch: sigma(V_th) of one finger is about 7.6 mV, 5.4 mV for two, which moves
+VGB by as much and the pair's current by 5.4 mV / (R_T + 1/gm) = 5.4 mV / 35 ohm, about 3.5 %;
+the degenerated pair's G_m moves by about a third of that, sigma 0.05 to 0.11 dB of gain
+(30 samples, below). Six fingers would halve it for 0.5 mA more.
+
+VGB is a capacitive node with no DC load; no loop drives it (the diode-connected replica is a
+one-stage bias, like the bias mirror), so it needs no stability row of its own. A 1.35 pF cmim
+holds it above 1 MHz; its noise reaches both gates alike, as common mode. Start-up: at rest VGB
+is low, the weak pull-up XSP holds st high and XSU pulls current from pb into nq; once VGB
+rises XSN pulls st down (the startup bench starts every node at zero).
+
+**What it gave** (fifth attempt): nothing at ss_hot_bcs. The beta multiplier's own target there
+is 2.31 mA a side, which is where XP3 used to cap the pair; the plan's 0.6 dB was not there. It
+is kept because the next steps need the pair's current free of VCM: the pair now draws 4 to
+5 mA a side, which no VCM level could have set at 1.08 V.
+
+### VCM on a plain driver
+
+With no current to set, VCM only biases the pads, P2 and the terminations. imapi_vcm keeps the
+second revision's output stage (XP3 feeding VCM, the follower XM1 with its n-well on VCM, XNX
+and the shunt XM2; output resistance about 1/(gm1 gm2 R_x), 6.4 ohm at DC) with its gate vg at
+a fixed 0.13 VDD from two rppd (26 and 4 kohm). VCM = vg + V_SG(XM1): 0.72 V at tt to 0.82 V at
+ss_cold, where XP3 keeps 140 mV of V_DS - V_dsat at the 500 mVppd peaks. The slow loop, its
+replica, its mirrors and its Miller capacitor are gone (0.7 mA less). The damping resistor in
+series with the 12 pF grew from 20 to 28 ohm: a 1 mA step now leaves VCM 6.4 mV higher for good
+(no integrator), rises to a peak about 4 mV above that within 0.1 ns and rings by under 1 %;
+abs(Z) with the pads open peaks at 17.3 ohm. The first fixed gate voltage, a mirrored 50 uA into
+a resistor, spread VCM by sigma 12.6 mV; the divider gives 3.8 mV (design failures).
+
+### The pair: width and current, then density (review G1, G2)
+
+At the drain the high-frequency gain is close to G_m/(omega C_D), so the gain-bandwidth product
+comes from current. Scaled at constant density (the sixth attempt: 40 fingers, 4.2 mA a side,
+95 ohm loads) the chain reached +0.77 to +2.34 dB with the bandwidth held, but HD3 fell to
+-40.1 dBc at ss_hot: at a fixed density the load's drop is gain x I / G_m, so it grows with the
+gain, and at 1.08 V and 85 C the drain trough came within 65 mV of triode; and HD3 grows by about
+2 dB for each dB of gain, as the outputs swing further. The pair therefore runs at a lower
+density: 48 fingers (96 um) at the same 4.2 mA, gm/ID about 7 instead of 6.5, V_GS and VGB about
+40 mV lower, and the same tail resistance a finger (11.25 ohm, gm R_T about 0.5). The loads are
+82 ohm (0.34 V of drop at tt), the tail zero 2.67 pF (R C = 30 ps): a larger zero capacitor gave
+both more bandwidth and less group-delay ripple here (2.22 against 1.8 pF: 8.77 against
+8.50 GHz, ripple 4.3 against 5.5 ps at worst).
+
+The pair is pseudo-differential, as before: each half a common-source stage on its own rppd
+tail, no sinks. A sink would need V_dsat plus the source swing, about 0.22 V, where the tail
+needs 47 mV; the two halves' square-law terms cancel in the difference, and at the same gain the
+split tails measured about 4 dB lower HD3 than a pair on ideal current tails with its
+degeneration between the sources (design failures, the pair's second cut).
+
+HD3 in the final circuit is the pair's: at ss_cold the drains read about -42.5 dBc and the
+sources -43.9 dBc, so the drain side (the output conductance of an L = 0.13 um device with the
+larger swing) adds about 1.4 dB; the followers add 0.2 to 0.5 dB. A longer pair (L = 0.15 um)
+gave 0.2 dB at equal gain, not worth its capacitance.
+
+### The followers and their sinks (review G2)
+
+The outputs swing 1.4 times as far as before, which took the sinks from 70 mV to 28 mV above
+V_dsat at the ss_cold trough. The sinks are now 60 units (120 um, L = 0.26 um) on a three-unit
+local diode, two thirds of the previous density, at 2.0 mA a side at tt; the followers are 92 um
+at the previous density. The follower's coupling is 2.4 pF against about 60 fF at its gate
+(-0.2 dB), with the same 880 kohm to VDD: 74 kHz. The body effect (gmb/gm about 0.1, 0.8 dB) and
+the output conductances (about 0.6 dB) remain: the isolbox would put about 100 fF on each output.
+
+Offset: the followers' gates take no DC current, so the bias resistors set no offset; the output
+offset is the followers' V_GS mismatch and the sinks' current mismatch over gm (the local bias
+is common to both sinks), divided by the gain.
+
+### The coil retuned for P2's capacitance (review G4)
+
+The larger pair and gate coupling put about 110 fF more on each P2 than the second revision
+(the pair's Miller capacitance, Cgd x (1 + A) with A about 1.6, is most of it), a little over the
+plan's 90 fF. The net L was chosen by a sweep of the pad model's series branch (L_S, L_eddy and
+its loss, R_S, L_0, R_0 scaled together, so Q stays 8 at 10 GHz); the sweep on the extracted
+core is below, with the f_m formula.
+
+### Gate coupling and clamps (review G3)
+
+The coupling capacitor is 2.3 pF (39.2 um square), the review's ceiling, against about 0.25 pF
+at the gate: -0.8 dB. The hv clamps are unchanged (24 fingers of 1 um each way). A larger
+capacitor passes more of P2's 10 ns edges: the gates reach -1.38 to -1.48 V on the positive
+pulse's falling edge (schematic with estimated wiring), 0.52 V inside -2.0 V. The gate
+resistor now runs to VGB, not P2, so on the pulse's 100 ns top it no longer feeds the gate from
+P2's 10 to 12 V.
 
 ## ESD: the gate behind a capacitor, and the kit's junction resistance
 
@@ -182,7 +304,10 @@ VCM, ESD below); a real part would want the
 termination, the hv junctions and the MIM's rating looked at against their own limits. For the
 layout: the gate clamps are MOS devices that Magic extracts (no ESD-diode device is used).
 
-## VCM: a replica of the pair half in a loop, with a beta multiplier as its target
+## VCM: a replica of the pair half in a loop, with a beta multiplier as its target (second revision)
+
+Replaced in the third revision by VGB and a plain driver (Gain closure); kept for the reasoning
+that carried over (the beta multiplier, the output stage, its ESD paths).
 
 The pair's tails are resistors, so its current follows VCM through R_tail + 1/gm, about 90 ohm:
 10 mV of VCM is 4 % of the pair's current, and with it gain and HD3. The VCM driver therefore
