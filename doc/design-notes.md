@@ -391,19 +391,22 @@ at the top of the script beside their schematic names. `make layout` then runs
 the `core` bench (the ac bench's circuit with the extracted core and the other blocks as
 schematics). `make png` draws `doc/imapi_core.png` from the GDS.
 
-Floorplan (199 x 134.5 um; the P half drawn, the N half its mirror about the vertical axis, so P
-and N see the same wiring): along the pad edge the VSS rail (TopMetal2) and, per side, stage 1
-under its pad port and stage 2 under its P2 port, each stage's rail straps outside and its IO
-toward the axis. Between the two stage 2s, at the bottom, the terminations (VCM heads meeting on
-the axis) fed from stage 2's IO, and the gate rhigh on its side; above them the two gate
-capacitors, side by side, their TopMetal1 (P2) joined to stage 2's IO along its length and their
-Metal5 (MINUS) the gate. On the axis above the capacitors: the tails, the pair row, the loads;
-beside the row's ends the hv clamps and the GP (GN) trunk, outside them the tail capacitors. Above
-the loads the coupling capacitors, each with its follower gate rhigh (ten 27.05 um segments in
-series) beside it; the followers and sinks side by side across the axis, the sinks' local bias on
-the axis above them, then the VDD and VSS rails along the top edge. VSS also runs along the side
-edges (TopMetal2) and up the axis from the pad edge to the tails; VDD runs down the axis from its
-rail to the loads' TopMetal1 bar; the stages' VDD straps run up to the VDD rail on TopMetal1.
+Floorplan of the third revision (199.0 x 150.4 um, 29 930 um2 of 40 000; the P half drawn, the N
+half its mirror about the vertical axis, so P and N see the same wiring): along the pad edge the
+VSS rail (TopMetal2) with the PADP, P2P, VGB, VCM, P2N and PADN pins; per side stage 1 under its
+pad pin and stage 2 under its P2 pin, rail straps outside and IO toward the axis, both stages'
+VDD straps joined by a 3 um TopMetal1 bar over their tops that runs up the side edge to the VDD
+rail (nine TopVia2 cuts, 1.2 A). Between the two stage 2s the terminations (VCM heads meeting on
+the axis) and the 310 um gate rhigh from VGB in eleven segments. Over the stages the gate
+capacitors, fed from stage 2's IO by a short TopMetal1 bridge, their Metal5 (MINUS) the gate;
+over those the tail capacitors, with the followers' gate rhigh under them. On the axis: the
+tails (ABBA), the pair in two rows of four-finger units (ABBA / BAAB, dummies at both ends, one
+tie ring) about a shared drain band (OP on Metal3, ON on Metal1, OP-ON 0.9 fF), the loads (BBAA)
+over the second row; between each gate capacitor and the tails the two hv clamps, each in its
+guard ring. Above the pair the coupling capacitors, 11.6 um apart, each follower on its
+capacitor's top edge with its sink just above, the sinks' local bias on the axis, then the VDD
+and VSS rails along the top edge. The second revision's floorplan (199 x 134.5 um) is described
+by the items below where they still hold.
 
 - pi stages: each hv device is four rows of 25 fingers of 1 um (the schematic's 100 fingers;
   Magic extracts one device a finger). Sources and gates go to Metal1 + Metal2 rail bars and a rail
@@ -459,26 +462,24 @@ column carries 1/26 of the device's current: at the simulated share of stage 2 (
 failures, ESD) that is 25 mA, 6.2 mA a cut of its 2 x 2 stacks; the full 1 A into one stage would
 put 9.6 mA on each, a third over the rule, and 38 mA on its one TopVia1 cut, a tenth over.
 
-**Extraction** (`signoff run signoff/imapi_core.toml`, commit ec9734b; 604 fF of wiring in
-all): wiring capacitance a node, in fF, against the estimates that imapi_top carries
-for the schematic:
+**Extraction, third revision** (`make extract` at commit d1c2753, 860 fF of wiring in all; the
+sizes in brackets are the first drawing's, with the 40 um coupling capacitor): wiring capacitance
+a node in fF, the second revision's beside it:
 
-| node | extracted | estimated | what most of it is |
+| node | third revision | second revision | what most of it is (Magic on test structures of the drawn devices) |
 |---|---|---|---|
-| PADP | 45.5 | 0 | stage 1's IO plate and its drain stacks |
-| P2P | 62.7 | 20 | stage 2 as above, the feed and stack to the termination; 4.3 fF to GP over the gate capacitor's edges |
-| OP | 17.7 | 10 | 4.6 fF to SN (the PCell's Metal1 stripes), the 27 um drain bus, the route to the capacitor; 1.9 fF to ON |
-| follower gate (xf_gp) | 19.9 | 0 | the coupling capacitor's Metal5 plate (about 9 fF: the kit's cap_cmim model has no plate parasitic), gate bar |
-| pair gate (GP) | 36.6 | 0 | the gate capacitor's Metal5 plate (31.6 um), the clamps' drains, trunk and bus |
-| OUTP | 22.5 | 10 | the follower's Metal1 stripes (9.2 fF to VDD) and the 64 um sink's (to VSS), OUT bus and route to the top edge |
+| PADP | 45.7 | 45.5 | stage 1's IO plate and its drain stacks |
+| P2P | 67.6 | 62.7 | stage 2, the bridge to the gate capacitor and the feed to the termination |
+| OP | 30.6 | 17.7 | the 48-finger pair's drain-source stripes 9.8 fF, the coupling capacitor's top plate (8 fF at 40 um) |
+| follower gate | 25.7 (30.3) | 19.9 | the coupling capacitor's Metal5 plate (16.7 fF at 40 um; the kit's cap_cmim model has none), the gate poly and bar 6 fF |
+| pair gate (GP) | 55.9 | 36.6 | the gate capacitor's plate, the gate poly, the clamps, couplings to SP, VDD and P2 |
+| OUTP | 32.2 | 22.5 | the follower's and sink's stripes 19 fF |
+| SP | 55.0 | 24 | the tail capacitor's plate, the source buses |
 
-core.bw_ghz (the same run, the row judged on the extracted core): 9.50 GHz at tt, 9.21 at
-ss_cold, 8.54 at ss_hot, 8.58 at ss_hot_bcs, 10.41 at ff_cold. Sensitivity at ss_hot (the deck
-of `signoff sim signoff/imapi_core.toml core --corner ss_hot` on the same layout, rerun by hand
-with one node's wiring capacitance removed): all of it removed, 11.28 GHz; OP/ON alone is worth 0.85 GHz, the follower gates 0.82 GHz (through the
-1.2 pF their capacitance loads the drains nearly as much as on the drains themselves), the
-outputs 0.51, P2 and the pads together 0.17, the pair's gates 0.13 GHz (behind the 1.5 pF they
-cost gain, a divider, more than bandwidth).
+The aims given for the drawing (P2 70, GP 45, OP 24, OUT 26, follower gate 26 fF) were met only
+at P2: the rest is fixed by the device sizes, as the test structures show. The bandwidth costs
+about 40 MHz a fF on OP-ON, OP-GN and between the follower gates, which the drawing cut hardest.
+core_bandwidth after the capacitor resizing: in the sign-off figures below.
 
 ## Sign-off on the extracted core
 

@@ -469,3 +469,18 @@ schematic with estimated wiring). Cause: the current came through the half-width
 (1 x 0.26 um, about 7 mV of V_th sigma) and the bias diode, about 5 % of current sigma, 8 mV of
 vg. Fix: vg from a divider of two rppd (26 and 4 kohm): 3.8 mV at tt, 3.2 to 4.2 mV at the other
 corners; VCM now follows VDD by 0.13 of it, which only moves the pads' bias.
+
+## Core layout for the gain closure: 8.05 GHz at ss_hot (signoff run signoff/imapi_core.toml)
+
+The first drawing of the new core passed DRC and LVS and read core_bandwidth 8.05 GHz at ss_hot
+(8.90 tt, 8.21 ss_cold, 8.32 ss_hot_bcs, 9.67 ff_cold), 0.6 % over the row, against 8.59 GHz on
+the schematic with the estimated wiring. Cause: the wiring came out well over the estimate, most
+of it fixed by the devices themselves (Magic on test structures of the drawn devices): OP and ON
+31 fF (the 48-finger pair's stripes 9.8 fF, the 40 um coupling capacitor's top plate 8 fF), the
+follower gates 30 fF (the capacitor's Metal5 plate 16.7 fF), the outputs 32 fF, the pair's gates
+55 fF. Fix, on the extracted netlist first (scratch copies with the capacitor sizes changed and
+their plates scaled): the followers' coupling from 2.4 to 1.6 pF (its plate loads the drain
+through it; 0.1 dB of gain) and the tail zero from 2.67 to 2.94 pF: 8.25 GHz at ss_hot after the
+redraw, gain +0.42 to +2.00 dB, HD3 -41.86 dBc. A 20 % larger follower and sink gave 0.08 GHz
+for 0.8 mW, and 9 % more pair current (XQR) 0.05 GHz for 1 dB of HD3 at ss_hot: not adopted.
+The aim of 8.4 GHz at ss_hot is missed by 0.15 GHz.
