@@ -11,15 +11,15 @@ XCN ON GN cap_cmim w=32.7u l=32.7u
 * = 109 kHz (at or under 200 kHz; 145 kHz at rhigh's bcs corner)
 XRGP VDD GP VSS rhigh w=0.5u l=270.5u b=0
 XRGN VDD GN VSS rhigh w=0.5u l=270.5u b=0
-* followers: 92 um in 46 fingers of 2 um at minimum L, 22 uA/um at 2.0 mA (tt): the pole into
+* followers: 92 um in 46 fingers of 2 um at minimum L, 20 uA/um at 1.87 mA (tt): the pole into
 * the 100 fF load, the sink and its own source near 14 GHz
 XMP VDD GP OUTP VSS sg13_lv_nmos w=92u l=0.13u ng=46
 XMN VDD GN OUTN VSS sg13_lv_nmos w=92u l=0.13u ng=46
-* sinks: 60 fingers of the bias unit (2 um, L = 0.26 um) on the three-unit diode XBD, 20 x its
-* 100 uA: 17 uA/um, V_dsat low enough for 50 mV of margin at the 500 mVppd trough (hd3 bench);
-* named XSP, XSN for that bench's headroom figures
-XSP OUTP NB2 VSS VSS sg13_lv_nmos w=120u l=0.26u ng=60
-XSN OUTN NB2 VSS VSS sg13_lv_nmos w=120u l=0.26u ng=60
+* sinks: 56 fingers of the bias unit (2 um, L = 0.26 um) on the three-unit diode XBD, 18.7 x its
+* 100 uA (1.87 mA at tt): 17 uA/um, V_dsat low enough for 50 mV of margin at the 500 mVppd trough
+* at ss_cold (hd3 bench, schematic; 60 fingers left 48.6 mV); named XSP, XSN for that bench
+XSP OUTP NB2 VSS VSS sg13_lv_nmos w=112u l=0.26u ng=56
+XSN OUTN NB2 VSS VSS sg13_lv_nmos w=112u l=0.26u ng=56
 * local bias: one bias unit's 100 uA, turned by a PMOS mirror, into a diode of three units:
 * a third of the unit's density; common to both sinks (its noise and mismatch are common mode)
 XBN NBP NBIAS VSS VSS sg13_lv_nmos w=2u l=0.26u ng=1   ; one unit: 100 uA

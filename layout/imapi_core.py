@@ -54,7 +54,7 @@ CC_W = 32.7                         # XCP, XCN cap_cmim w=l (OP, ON to the follo
 RB_W, RB_L, RB_SEG = 0.5, 270.5, 9  # XRGP, XRGN rhigh (VDD to the follower gate), in segments
                                     # (odd: VDD end below, gate end above)
 SF_W, SF_L, SF_NG = 92.0, 0.13, 46  # XMP, XMN sg13_lv_nmos followers
-SK_W, SK_L, SK_NG = 120.0, 0.26, 60 # XSP, XSN sg13_lv_nmos sinks (gate NB2)
+SK_W, SK_L, SK_NG = 112.0, 0.26, 56 # XSP, XSN sg13_lv_nmos sinks (gate NB2)
 BN_W, BN_L, BN_NG = 2.0, 0.26, 1    # XBN sg13_lv_nmos (NBIAS unit into NBP)
 BP_W, BP_L, BP_NG = 20.0, 0.5, 2    # XBP (diode), XBQ sg13_lv_pmos mirror (NBP)
 BD_W, BD_L, BD_NG = 6.0, 0.26, 3    # XBD sg13_lv_nmos, the local diode (NB2)
