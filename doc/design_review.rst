@@ -2,12 +2,13 @@ Review table
 ============
 
 Each finding of the imapi design review (round one on the plan, F1 to F10; round two on the
-first cut, R1 to R6) and each case of the second review of the plan that held (P1), with its
-failing case, severity, fix, the run that covers it and its state. "The sign-off run" is
-``signoff run signoff/imapi.toml`` at commit 811898e (every locked corner, the core
-extracted from its layout with its fingers merged, ``make extract``), for the model and eye rows
-the one at commit 8d4a410 (``bash .ci/run`` on a fresh clone), whose circuit figures are the
-same; spec/table.md holds the latter's table.
+first cut, R1 to R6; round three on the gain closure and the T-coil variant, G1 to G6) and each
+case of the second review of the plan that held (P1), with its failing case, severity, fix, the
+run that covers it and its state. "The sign-off run" is ``signoff run signoff/imapi.toml`` at
+commit 3bc5e71 (every locked corner, the core extracted from its layout with its fingers merged,
+``make extract``; verdict PASS), with ``signoff run signoff/imapi_core.toml`` at the same commit;
+spec/table.md holds its table. "Schematic hd3" is ``signoff sim signoff/imapi.toml hd3
+--schematic --corner C --samples 0`` at that commit, whose device names give the margins.
 Severity: high, a row of the specification fails; medium, a row holds by less than its
 architecture budget or only at some corners; low, a figure the datasheet must state.
 
@@ -29,21 +30,23 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        headroom in the stacked inequality.
      - gain and hd3 rows at ss_cold; the hd3 bench's sink margins (``make hd CORNER=ss_cold``,
        schematic).
-     - Met: hd3 -43.8 dBc at ss_cold (extracted); sink margin +72 mV at ss_cold at
-       500 mVppd (schematic run of hd3, 811898e).
+     - Met: hd3 -42.3 dBc at ss_cold (extracted); sink margin +53 mV at ss_cold at
+       500 mVppd (schematic hd3).
    * - F2
      - Tails and drains leave saturation at the 500 mVppd peaks; HD3 near -35 dBc.
      - high
      - Split rppd tails (nothing to saturate); gate peak - V_th at or under the drain trough.
      - hd3 at ss_cold and ff_cold with the pair's margins printed.
-     - Met: pair margin +408 mV at ss_cold (schematic run of hd3); hd3 met at every corner.
+     - Met: pair margin +311 mV at ss_cold and +123 mV at ss_hot (schematic hd3); hd3 met at
+       every corner, -42.0 dBc at worst (ss_hot).
    * - F3
      - An NMOS follower cannot reach VCM or hold 20 ohm.
      - high
      - PMOS follower with its own PMOS source and an NMOS shunt, in a loop around a replica of
        the pair half.
      - vcmz bench, own row vcm_impedance (pads open); S11 rows; own row vcm_source_headroom.
-     - Met: worst abs(Z) 16.8 (ss_hot_bcs) ohm; XP3 margin 0.063 (ss_hot_bcs) V at the 500 mVppd peaks.
+     - Met: worst abs(Z) 17.4 (ss_hot) ohm with the plain driver of the third revision; XP3
+       margin 0.140 (ss_cold) V at the 500 mVppd peaks.
    * - F4
      - S11 judged with an ideal VCM source: -26 dB at 10 MHz, against -9.9 dB with a 70 ohm
        driver.
@@ -56,13 +59,13 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - medium
      - Tails in the noise budget; AC-coupled followers keep the pair's offset off the output.
      - noise row at every corner; offset row, 100 samples at four corners.
-     - Met: noise 0.396 (ss_hot_bcs) mVrms; offset 9.53 (ff_cold, sample 92 of 100) mV (extracted).
+     - Met: noise 0.259 (ss_hot_bcs) mVrms; offset 5.12 (ff_cold, sample 39 of 100) mV (extracted).
    * - F6
      - The pair's own capacitance breaks the 15 GHz pole and the P2 budget.
      - high
      - Gain-bandwidth budget counting every node capacitance; tail zero capacitor.
      - bandwidth row at every corner; S11 rows to 12 GHz; core_bandwidth on the drawn core.
-     - Met: bandwidth 8.33 (ss_hot) GHz; S11 -12.8 (ss_hot) dB (extracted).
+     - Met: bandwidth 8.18 (ss_hot) GHz; S11 -11.2 (ff_cold) dB (extracted).
    * - F7
      - The +1 A budget ignored JUNCAP2's per-finger limit and stage 2's share.
      - high
@@ -70,15 +73,15 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        one finger and multiplies it (the merged extraction keeps each finger's geometry, m = its
        count).
      - esd rows at every corner, with V(VDD), P2 and stage 2's share printed.
-     - Met: +2.17 (ss_cold) V and -1.23 (ss_cold) V at the gates; V(VDD) at most 1.20 V; stage 2 carries
-       57 to 59 % (not 20 to 35 %). The extracted core's merged and finger-by-finger netlists
-       agree (esd at ss_hot).
+     - Met: +2.21 (ss_cold) V and -1.36 (ss_cold) V at the gates; V(VDD) at most 1.19 V; stage 2 carries
+       56 to 58 % (not 20 to 35 %). The extracted core's merged and finger-by-finger netlists
+       agreed (esd at ss_hot, second revision, design notes).
    * - F8
      - HD3 contributions added as powers.
      - medium
      - Amplitude sum at the worst corner.
      - hd3 at every corner, with HD3 at P2 and at the drains.
-     - Met: hd3 -43.8 (ss_cold) dBc; the drains carry nearly all of it (P2 under -89 dBc).
+     - Met: hd3 -42.0 (ss_hot) dBc; the drains carry nearly all of it (P2 under -80 dBc).
    * - F9
      - Offset judged at tt only.
      - medium
@@ -91,14 +94,15 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - Fit at each corner from runs of the extracted top; the fit fails if its cascade misses
        the chain's -3 dB point by over 5 %.
      - model_bandwidth row (the model bench at every corner).
-     - Met: bw_err_pct 0.41 % at worst (ss_cold); the fits' own cascades within 5 % (the bench
+     - Met: bw_err_pct 0.99 % at worst (ss_hot); the fits' own cascades within 5 % (the bench
        exits non-zero otherwise).
    * - R1
      - ESD rows met only on the lv clamps' plain card, with no junction series resistance:
        +8.97 / -5.37 V on the RF card.
      - high
      - Every device carrying pulse current on a card with its series resistance (hv cards,
-       lv RF card); the gate behind 1.5 pF with 23 kohm across it and hv clamps.
+       lv RF card); the gate behind a capacitor (2.3 pF in the third revision, its DC from VGB
+       through 1 Mohm) and hv clamps.
      - esd rows at every corner.
      - Met (F7).
    * - R2
@@ -106,16 +110,18 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - high
      - Pair current from a beta multiplier on rppd, so gm tracks the loads.
      - gain row at all five corners; own row gain_mismatch (30 samples at four corners).
-     - Open: -2.03 (ss_hot_bcs) to -0.50 (ss_hot) dB over the five corners (extracted), under the 0 dB floor; four
-       attempts in the design failures; listed in signoff/pending.
+     - Met in the third revision (G1): +0.43 (ss_hot_bcs) to +2.01 (ss_hot) dB over the five
+       corners, +0.37 dB in the worst of 120 mismatch samples (extracted). The spread over the
+       corners, 1.6 dB, is the poly's (the termination alone 0.8 dB at P2).
    * - R3
      - sigma(VCM) 15.5 mV moves the pair's current by sigma 6 %; no row reads it.
      - high
      - Larger reference devices, a replica of six one-finger instances.
      - Own rows vcm_sigma (30 samples, tt), gain_mismatch and hd3_mismatch (30 samples at
        ss_cold, ss_hot, ss_hot_bcs, ff_cold).
-     - sigma(VCM) 3.03 mV (met); hd3_mismatch met, -43.5 (ss_cold) dBc at worst;
-       gain_mismatch open with the gain row.
+     - Met: sigma(VCM) 4.0 mV with the plain driver (VCM no longer sets the pair's current;
+       the replica's mismatch moves it by sigma 3.5 %); gain_mismatch +0.37 dB and hd3_mismatch
+       -41.1 dBc (ss_hot) at worst.
    * - R4
      - The model could hide the compression at 1.0 Vppd; RLM by the wrong formula.
      - high
@@ -123,22 +129,25 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        fitted up to 1.0 Vppd; the model's HD3 within 1 dB of the transistors' at 0.5 and 1.0 Vppd
        at every corner.
      - Own rows model_hd3_05 and model_hd3_10 of the model bench; pam4_eye on the transistors.
-     - Met: 0.36 dB and 0.46 dB at worst; pam4_eye 216 mV at tt; the model's eye RLM at tt
-       0.921 against the transistors' 0.919, after a slew-limited pole was added (design
-       failures, the model's eye RLM).
+     - Met: 0.05 dB and 0.54 dB at worst; pam4_eye 253 mV at tt; the model's eye RLM at tt
+       0.879 against the transistors' 0.870 (within the architecture's 0.01), with the
+       slew-limited pole (design failures, the model's eye RLM).
    * - R5
      - Extraction takes more bandwidth than the design has spare.
      - high
      - 9.4 GHz at ss_hot on the schematic before drawing; the drain node first.
      - bandwidth on the extracted top; core_bandwidth on the drawn core.
-     - Met: 10.68 GHz at ss_hot on the schematic (no wire loads, ac at commit a809a3f), above
-       the 9.4 GHz aim; 8.33 (ss_hot) GHz extracted, so extraction took 22 %.
+     - Met for the second revision (10.68 GHz on the schematic, 8.33 GHz extracted at ss_hot).
+       Third revision: 10.3 GHz at ss_hot on the schematic without wiring, 8.18 GHz extracted
+       (21 %); the drawing's first cut read 8.05 GHz and the capacitors were resized (design
+       failures).
    * - R6
      - Start-up takes about a millisecond.
      - low
      - A figure for the datasheet.
      - startup row (10 mV at 2 ms) at all five corners.
-     - Met: VCM within 3 nV of its operating point at 2 ms at every corner; within 10 mV after 0.61 (ff_cold) to 0.95 ms (ss_hot_bcs).
+     - Met: VCM within 7.1 uV of its operating point at 2 ms at every corner; within 10 mV
+       after 0.74 (ff_cold) to 1.15 ms (ss_cold).
    * - P1
      - Headroom and HD3 are budgeted at 500 mVppd, but RLM is stated at 1.0 Vpp; a tanh
        fitted at 500 mVppd can pass the RLM row while the transistors compress. Held: at
@@ -149,6 +158,60 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        (and ``make model`` with it) when the model's four-level RLM differs from the
        transistors' by more than 0.01.
      - hd3_1v (``make crossings``); the model bench at every corner (rlm_err).
-     - Fixed in the model: rlm_err 0.0006 at worst; the model's HD3 at 1.0 Vppd within
-       0.46 dB; the eye's RLM at tt within 0.003 of the transistors'. The transistors still
-       compress (eye RLM 0.87 at ss_cold), so pam4_rlm misses, on the model as on them.
+     - Fixed in the model: rlm_err 0.0004 at worst; the model's HD3 at 1.0 Vppd within
+       0.54 dB; the eye's RLM at tt within 0.009 of the transistors'. The transistors compress
+       more with the third revision's gain (HD3 at 1.0 Vppd -26.4 dBc at ss_hot), so pam4_rlm
+       misses (0.804 at ss_hot), on the model as on them.
+   * - G1
+     - A lower current density does not raise the gain-bandwidth product at the drain; XP3 still
+       caps the pair's current at ss_hot_bcs.
+     - high
+     - The gates' DC from their own node VGB (imapi_vgb: a two-finger replica on the beta
+       multiplier), VCM on a plain driver; the pair scaled in current (48 fingers, 4.3 mA a side
+       at tt); power at most 19 mW at tt.
+     - gain, bandwidth and gain_mismatch rows at every corner (the sign-off run); the hd3
+       bench's margins (schematic hd3); planted fault vgb_replica_drain_on_vdd (gain).
+     - Met: gain +0.43 to +2.01 dB, +0.37 dB at worst over the mismatch samples; bandwidth
+       8.18 GHz at ss_hot (the aim of 8.4 GHz missed); power 17.7 mW; the fault is caught. VGB
+       alone gave nothing at ss_hot_bcs (the reference's own target was XP3's cap), and a
+       constant density failed HD3 (design failures, fifth to seventh gain attempts).
+   * - G2
+     - More gain ahead of the followers raises their distortion.
+     - medium
+     - HD3 budgeted with the gain; the sinks at a lower density.
+     - hd3 row and hd3_mismatch at every corner, HD3 at the drains printed; schematic hd3.
+     - Met, aim missed: -42.0 dBc at ss_hot (drains -42.4 dBc), -41.1 dBc in the worst
+       mismatch sample, against the aim of -42 dBc; the sinks keep 53 mV at ss_cold.
+   * - G3
+     - A larger gate coupling capacitor drives the gate clamps harder; the termination would
+       melt in the ESD estimate.
+     - high
+     - The gate capacitor at 2.3 pF; the datasheet says what the 1 A estimate bounds and what
+       it does not; the esd bench prints the termination's current on the extracted core.
+     - esd rows at every corner (the sign-off run); iterm_peak_ma and pterm_peak_w.
+     - Met: gates +2.21 / -1.36 V at worst, 0.79 V and 0.64 V inside the rows; the termination
+       carries 164 to 192 mA, 1.3 to 1.7 W (datasheet, ESD).
+   * - G4
+     - The S11 gain of the review run came from the inductor's optimum, not from spare
+       capacitance.
+     - high
+     - The coil's series branch chosen by a sweep on the extracted core with the new P2
+       (x 1.0 to x 1.4, Q 8 kept), recorded with the f_m formula (imapi_padind, design notes).
+     - S11 rows at every corner (the sign-off run); the sweep (design notes, Gain closure).
+     - Met, aim missed: x 1.28 (0.644 nH), -11.16 dB at worst against the aim of -12 dB;
+       f_m 12.3 GHz with C_ESD 477 fF. P2's addition is about 110 fF, over the 90 fF held.
+   * - G5
+     - The T-coil variant as first drawn reduced to the pi network.
+     - high
+     - The variant with both pi devices and the gate coupling on the centre tap, the
+       termination alone at the coil's end.
+     - The variant's sparam and ac benches and the datasheet's comparison.
+     - Open: the variant is not built (signoff/pending, tcoil_variant).
+   * - G6
+     - The gate resistor on VGB makes a high-pass; at 23 kohm its corner was 4.4 MHz.
+     - medium
+     - 1 Mohm of rhigh: 64 kHz with the 2.5 pF at the gate (at or under 200 kHz).
+     - Own row lf_droop (the ac bench's gain at 100 MHz less that at 1 MHz, at most 0.35 dB);
+       the eye bench.
+     - Met: 0.22 dB at worst (ss_hot_bcs, rhigh's bcs corner, both coupling corners); the
+       eye on the transistors 253 mV at tt.

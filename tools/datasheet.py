@@ -307,6 +307,8 @@ ESD_TABLE = [
     ("esd", "vp2_min_v", "P2, min (V)", "{:+.1f}"),
     ("esd", "vdd_peak_v", "V(VDD) peak (V)", "{:.2f}"),
     ("esd", "stage2_share_pct", "stage 2 share (%)", "{:.0f}"),
+    ("esd", "iterm_peak_ma", "termination peak (mA)", "{:.0f}"),
+    ("esd", "pterm_peak_w", "termination peak (W)", "{:.2f}"),
 ]
 
 
@@ -420,7 +422,7 @@ def main():
         out += ["Transistor eye: not drawn. The eyetr bench is not in signoff/imapi.toml yet (the eye work, "
                 "pending).", ""]
     out += ["![imapi_core](imapi_core.png)", "",
-            "*The drawn core, 199 x 134.5 um (`make png` from the GDS of `make gds`).*", "", END]
+            "*The drawn core, its size in the title (`make png` from the GDS of `make gds`).*", "", END]
     a, b = text.index(BEGIN), text.index(END) + len(END)
     SHEET.write_text(text[:a] + "\n".join(out) + text[b:])
     print(f"datasheet: {SHEET.relative_to(ROOT)} and its plots from {run.folder}")

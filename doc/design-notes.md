@@ -215,7 +215,7 @@ split tails measured about 4 dB lower HD3 than a pair on ideal current tails wit
 degeneration between the sources (design failures, the pair's second cut).
 
 HD3 in the final circuit is the pair's: at ss_cold the drains read about -42.5 dBc and the
-sources -43.9 dBc, so the drain side (the output conductance of an L = 0.13 um device with the
+sources -43.9 dBc (a scratch hd3 run on the schematic with the estimated wiring), so the drain side (the output conductance of an L = 0.13 um device with the
 larger swing) adds about 1.4 dB; the followers add 0.2 to 0.5 dB. A longer pair (L = 0.15 um)
 gave 0.2 dB at equal gain, not worth its capacitance.
 
@@ -237,17 +237,72 @@ is common to both sinks), divided by the gain.
 The larger pair and gate coupling put about 110 fF more on each P2 than the second revision
 (the pair's Miller capacitance, Cgd x (1 + A) with A about 1.6, is most of it), a little over the
 plan's 90 fF. The net L was chosen by a sweep of the pad model's series branch (L_S, L_eddy and
-its loss, R_S, L_0, R_0 scaled together, so Q stays 8 at 10 GHz); the sweep on the extracted
-core is below, with the f_m formula.
+its loss, R_S, L_0, R_0 scaled together, so Q stays 8 at 10 GHz) on the extracted core with the
+new P2 in place (sparam and ac benches, scratch copies of the pad model, at commit d1c2753):
+
+| scale of the branch | net L at 10 GHz | worst S11 to 12 GHz over the corners | bandwidth at ss_hot |
+|---|---|---|---|
+| x 1.0 | 0.503 nH | -9.67 dB (ss_hot) | 8.25 GHz |
+| x 1.1 | 0.553 nH | -10.46 dB (ss_hot) | 8.26 GHz |
+| x 1.2 | 0.604 nH | -11.18 dB (tt) | 8.26 GHz |
+| x 1.28 (chosen) | 0.644 nH | -11.16 dB (ff_cold) | 8.25 GHz |
+| x 1.4 | 0.704 nH | -10.74 dB (ff_cold) | 8.22 GHz |
+
+The worst point sits at the 12 GHz band edge from x 1.2 up. With the node capacitances of the
+extracted core at tt (the coil open, 2 GHz): 140 fF at the pad and 337 fF at P2, C_ESD = 477 fF,
+and L = 0.644 nH, the specification's formula gives f_m = (1/pi) sqrt(1/(L C_ESD) -
+1/(R^2 C_ESD^2)) = (1/pi) sqrt(3.26e21 - 1.76e21) = 12.3 GHz, just above the band edge
+(imapi_padind gives the arithmetic). The aim of -12 dB is missed by 0.8 dB: the P2 addition is
+about 20 fF over the 90 fF the review allowed, and the pad's own 45.7 fF of wiring stays.
 
 ### Gate coupling and clamps (review G3)
 
 The coupling capacitor is 2.3 pF (39.2 um square), the review's ceiling, against about 0.25 pF
 at the gate: -0.8 dB. The hv clamps are unchanged (24 fingers of 1 um each way). A larger
 capacitor passes more of P2's 10 ns edges: the gates reach -1.38 to -1.48 V on the positive
-pulse's falling edge (schematic with estimated wiring), 0.52 V inside -2.0 V. The gate
+pulse's falling edge with the estimated wiring, and -1.21 to -1.36 V on the extracted core (the
+sign-off run below), 0.64 V inside -2.0 V. The gate
 resistor now runs to VGB, not P2, so on the pulse's 100 ns top it no longer feeds the gate from
 P2's 10 to 12 V.
+
+### Figures of the third revision
+
+`signoff run signoff/imapi.toml` at commit 3bc5e71 (every locked corner, the core extracted and
+its fingers merged; verdict PASS; the only uncommitted change was to the design failures' text),
+and `signoff run signoff/imapi_core.toml` at the same commit (PASS; core_bandwidth 9.05 GHz at tt,
+8.33 ss_cold, 8.17 ss_hot, 8.45 ss_hot_bcs, 9.84 ff_cold):
+
+| corner | gain (dB) | bw (GHz) | GD ripple (ps) | S11 worst (dB) | HD3 (dBc) | noise (mVrms) | gates max / min (V) | termination peak (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.78 | 9.05 | 3.90 | -11.2 | -45.1 | 0.218 | +2.04 / -1.30 | 164 |
+| ss_cold | 1.81 | 8.33 | 5.11 | -11.5 | -42.3 | 0.191 | +2.21 / -1.36 | 167 |
+| ss_hot | 2.01 | 8.18 | 4.79 | -11.4 | -42.0 | 0.230 | +2.18 / -1.34 | 168 |
+| ss_hot_bcs | 0.43 | 8.45 | 5.52 | -11.4 | -44.8 | 0.259 | +2.12 / -1.26 | 192 |
+| ff_cold | 1.19 | 9.84 | 4.31 | -11.2 | -46.9 | 0.203 | +1.93 / -1.21 | 169 |
+
+Power 17.7 mW at tt, 14.7 mA (the pair 8.7 mA, the followers 3.8 mA and their bias 0.2 mA, the VCM
+driver 1.8 mA, the gate bias 0.2 mA, IREF 0.1 mA). Mismatch, 30 samples at ss_cold, ss_hot, ss_hot_bcs and ff_cold: the gain 0.37 to
+2.15 dB (sigma 0.05 to 0.11 dB), HD3 -41.06 dBc at worst (ss_hot); sigma(VCM) 4.0 mV at tt; the
+offset 5.1 mV at worst of 500 samples. lf_droop 0.22 dB at worst (ss_hot_bcs, where rhigh's bcs
+corner lifts both high-pass corners). The VCM step rings by 0.12 % at worst, abs(Z) of VCM with
+the pads open 17.4 ohm at worst, XP3 140 mV above V_dsat at ss_cold. The model holds the
+transistors' bandwidth within 0.99 % and their HD3 within 0.06 dB (0.5 Vppd) and 0.54 dB
+(1.0 Vppd); the transistor eye at tt is 253 mV. Planted faults caught: vcm_cap_only (s11_padp),
+vcm_no_damping (vcm_stability), vgb_replica_drain_on_vdd (gain), no_tail_zero (bandwidth), and
+p2_labels_swapped (LVS, the core's sign-off).
+
+Headroom at the 500 mVppd peaks (schematic, `signoff sim signoff/imapi.toml hd3 --schematic
+--corner C --samples 0` at commit 3bc5e71 for ss_cold and ss_hot, 85a0cad for the others, whose
+sinks had 60 fingers), least V_DS - V_dsat in mV: the pair 311 (ss_cold), 123 (ss_hot), 143
+(ss_hot_bcs); the sinks 53 (ss_cold), 57 (ss_hot), 80 (ss_hot_bcs, 60 fingers); the followers
+312 and more; XP3 140 and more; XNX 185 and more.
+
+Against the aims: the gain (+0.43 to +2.01 dB nominal, +0.37 dB in the worst sample) and the
+gates (0.79 and 0.64 V inside the ESD rows) and the power (17.7 mW) meet theirs; the bandwidth at
+ss_hot (8.18 against 8.4 GHz), S11 (-11.2 against -12 dB) and HD3 (-42.0 dBc nominal, -41.1 dBc
+in the worst mismatch sample, against -42 dBc) miss them, and every binding row holds. The
+stretch rows miss as before: group-delay ripple 5.52 ps at ss_hot_bcs, RLM 0.804 on the model at
+ss_hot (the higher gain compresses more at 1.0 Vppd).
 
 ## ESD: the gate behind a capacitor, and the kit's junction resistance
 
@@ -482,6 +537,9 @@ about 40 MHz a fF on OP-ON, OP-GN and between the follower gates, which the draw
 core_bandwidth after the capacitor resizing: in the sign-off figures below.
 
 ## Sign-off on the extracted core
+
+The netlist and the merge hold for both revisions; the figures in this section are the second
+revision's (the third revision's: Gain closure, Figures of the third revision).
 
 **The simulated netlist.** `make extract` runs `signoff extract signoff/imapi_core.toml
 imapi_core` (Magic, capacitance) and `tools/merge_fingers.py`, which writes each device's

@@ -484,3 +484,12 @@ through it; 0.1 dB of gain) and the tail zero from 2.67 to 2.94 pF: 8.25 GHz at 
 redraw, gain +0.42 to +2.00 dB, HD3 -41.86 dBc. A 20 % larger follower and sink gave 0.08 GHz
 for 0.8 mW, and 9 % more pair current (XQR) 0.05 GHz for 1 dB of HD3 at ss_hot: not adopted.
 The aim of 8.4 GHz at ss_hot is missed by 0.15 GHz.
+
+## Followers' sinks 1.4 mV short of the headroom budget (hd3 bench, schematic, ss_cold)
+
+With 60 sink fingers (2.0 mA a side) the sinks kept 48.6 mV of V_DS - V_dsat at the 500 mVppd
+trough at ss_cold (`signoff sim signoff/imapi.toml hd3 --schematic`, commit 85a0cad), against
+the architecture's 50 mV; the extracted core, with a little less gain, would swing less, but the
+device names that give the margin exist only on the schematic. Fix: 56 fingers on the same
+diode (1.87 mA): 53.2 mV at ss_cold, 57.4 mV at ss_hot. It cost 0.07 GHz at ss_hot (8.18 GHz,
+extracted) and 0.2 ps of group-delay ripple.

@@ -2,4 +2,4 @@
 
 Both files are written by signoff and copied here by tools/results.py; this note is written by the same script.
 
-Made by `signoff run signoff/imapi.toml` at commit 6d0c21c, every locked corner, verdict OPEN.
+Made by `signoff run signoff/imapi.toml` at commit 3bc5e71 (with uncommitted changes), every locked corner, verdict PASS.
