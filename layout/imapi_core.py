@@ -437,6 +437,19 @@ def chain(c, heads):
         rect(c, kit.METAL1, Box(a_.x0, min(a_.y0, b_.y0), b_.x1, max(a_.y1, b_.y1)))
 
 
+def rhigh_chain(pc, blk, w, length, nseg, x0, y0, pitch):
+    """An rhigh of w x length as nseg equal segments in series, side by side leftward from the
+    body at (x0, y0), pitch apart. nseg is odd, so the ends are at opposite edges: returns (the
+    first segment's bottom head, the last segment's top head)."""
+    if nseg % 2 == 0:
+        raise ValueError("an rhigh chain needs an odd number of segments: one end below, one above")
+    seg = round(length / nseg / 0.005) * 0.005
+    dev = pc.get("rhigh", w=f"{w:g}u", l=f"{seg:.3f}u", b=0)
+    heads = [res(blk, dev, x0 - k * pitch, y0)[0] for k in range(nseg)]
+    chain(blk.cell, heads)
+    return heads[0][0], heads[-1][1]
+
+
 def build_half(pc, esd):
     """The P side: two pi stages, termination, gate rhigh, gate capacitor and clamps, tail
     capacitor with the follower gate rhigh under it, coupling capacitor, follower and sink.
@@ -483,13 +496,7 @@ def build_half(pc, esd):
     pt["VCM"] = t_vcm
     # gate rhigh XRGP: RG_SEG segments in series above the termination, the VGB end below on the
     # axis side (the core's VGB pin), the gate end above under the GP trunk
-    seg = round(RG_L / RG_SEG / 0.005) * 0.005
-    rg = pc.get("rhigh", w=f"{RG_W:g}u", l=f"{seg:.3f}u", b=0)
-    heads = [res(blk, rg, X_RG - k * RG_PITCH, Y_RG)[0] for k in range(RG_SEG)]
-    chain(c, heads)
-    if RG_SEG % 2 == 0:
-        raise ValueError("RG_SEG must be odd: the VGB end below, the gate end above")
-    v_end, g_end = heads[0][0], heads[-1][1]
+    v_end, g_end = rhigh_chain(pc, blk, RG_W, RG_L, RG_SEG, X_RG, Y_RG, RG_PITCH)
     xv = v_end.x1 + 0.65
     rect(c, kit.METAL1, Box(v_end.x0, v_end.y0, xv + 0.145, v_end.y1))
     kit.via(c, xv, v_end.cy, M1, M2)
@@ -560,13 +567,7 @@ def build_half(pc, esd):
     # follower gate bias: rhigh from VDD to the gate in RB_SEG segments in series under the tail
     # capacitor (its Metal5 is VSS); the gate end below, next to the coupling capacitor, into its
     # Metal5 plate (Metal2); the VDD end above, out to the VDD edge strap (Metal2)
-    seg_l = round(RB_L / RB_SEG / 0.005) * 0.005
-    rb = pc.get("rhigh", w=f"{RB_W:g}u", l=f"{seg_l:.3f}u", b=0)
-    heads = [res(blk, rb, X_RB - k * RB_PITCH, Y_RB)[0] for k in range(RB_SEG)]
-    chain(c, heads)
-    if RB_SEG % 2 == 0:
-        raise ValueError("RB_SEG must be odd: the gate end below, the VDD end above")
-    g_end, vdd_end = heads[0][0], heads[-1][1]
+    g_end, vdd_end = rhigh_chain(pc, blk, RB_W, RB_L, RB_SEG, X_RB, Y_RB, RB_PITCH)
     xg = g_end.x1 + 0.65
     rect(c, kit.METAL1, Box(g_end.x0, g_end.y0, xg + 0.145, g_end.y1))
     kit.via(c, xg, g_end.cy, M1, M2)
