@@ -2,7 +2,9 @@
 # Python tooling lives in a venv that the first target needing it makes (.venv, from requirements.txt).
 #   make tables                     gm/ID tables of the kit's MOS at the four corners, build/tables/
 #   make headroom [CORNER=ss_cold]  the architecture's headroom inequality on those tables
-#   make sp [CORNER=tt] [TEMP=27] [EXTRACTED=0]   S-parameters of the pads, Touchstone in build/sp/
+#   make sp [CORNER=tt] [TEMP=27] [EXTRACTED=0]   S-parameters of the pads, 10 MHz to 40 GHz, one Touchstone
+#                                   file a network in build/sp/: the pi (imapi_*) and the T-coil variant
+#                                   (imapi_tcoil_*, always its schematic)
 #   make hd [CORNER=tt] [EXTRACTED=0]  the HD3 bench; on the schematic it also prints the V_DS - V_dsat
 #                                   margins of the pair, sinks and VCM source (an extracted core's
 #                                   devices are renumbered, so the margins need the schematic)
@@ -18,9 +20,10 @@
 #                                   locked corner, and hd3 at 1.0 Vppd (hd3_1v) at tt and ss_cold
 #                                   (tools/crossings.py writes the configuration under build/crossings),
 #                                   and hd3 at five amplitudes at every locked corner (hd3_amp, the datasheet's plot)
-#   make datasheet [RUN=build/signoff/imapi]  spec/, the README's and the datasheet's results table
-#                                   (tools/results.py) and doc/datasheet.md's plots and tables
-#                                   (tools/datasheet.py) from a sign-off run of the files as they stand
+#   make datasheet [RUN=build/signoff/imapi] [TCOIL_RUN=build/signoff/imapi_tcoil]  spec/, the README's and
+#                                   the datasheet's results table (tools/results.py), doc/datasheet.md's plots
+#                                   and tables (tools/datasheet.py) and its T-coil comparison (tools/tcoil.py)
+#                                   from the two sign-off runs of the files as they stand, made at one commit
 #   make eye                        the PAM4 eye: eyetr (the transistors, extracted core, tt) and eye (the
 #                                   fitted model, every corner; needs model/imapi_<corner>.mod and the
 #                                   compiled model) through signoff sim
@@ -28,9 +31,15 @@
 #   make model-osdi                 the behavioural model model/imapi.va compiled (openvaf): build/model/imapi.osdi
 #   make model                      the model bench at the five corners (fit to the extracted top, the
 #                                   fit simulated and compared); each corner's fit to model/imapi_<corner>.mod
+#   make tcoil-top                  build/tcoil/imapi_top.sp: the T-coil variant (ip/imapi_top_tcoil.sp) under
+#                                   the name that the benches instantiate, imapi_top (generated, not committed)
+#   make tcoil                      the T-coil variant's sign-off (signoff/imapi_tcoil.toml), then the datasheet's
+#                                   comparison of pi and T-coil (tools/tcoil.py) from it and the pi's sign-off
+#                                   run of the same commit (make signoff first)
 #   make test                       pytest of the measurement code
-#   make signoff                    the GDS, then both sign-offs: the drawn core alone (signoff/imapi_core.toml)
-#                                   and every bench on imapi_top with the core extracted (signoff/imapi.toml)
+#   make signoff                    the GDS, then the three sign-offs: the drawn core alone (signoff/imapi_core.toml),
+#                                   every bench on imapi_top with the core extracted (signoff/imapi.toml), and the
+#                                   T-coil variant (signoff/imapi_tcoil.toml)
 #   make check                      test, then signoff: what CI runs
 
 PYTHON  ?= python3
@@ -44,7 +53,7 @@ AT      := $(if $(TEMP),--at temp=$(TEMP),)
 comma   := ,
 CORNERS := tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold
 
-.PHONY: venv tables headroom sp hd esd test signoff check gds extract layout crossings png model model-osdi eye pam4 datasheet clean
+.PHONY: venv tables headroom sp hd esd test signoff check gds extract layout crossings png model model-osdi eye pam4 datasheet tcoil tcoil-top clean
 
 venv: $(VENV)/.made
 $(VENV)/.made: requirements.txt
@@ -62,8 +71,9 @@ headroom: tables
 SIMNET  := $(if $(filter 0,$(EXTRACTED)),--schematic,)
 SIMDEP  := $(if $(filter 0,$(EXTRACTED)),venv model-osdi,venv extract model-osdi)
 
-sp: $(SIMDEP)
-	$(VPY) tools/sp.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP),) $(SIMNET) --out build/sp
+sp: $(SIMDEP) tcoil-top
+	$(VPY) tools/sp.py --network pi --corner $(CORNER) $(if $(TEMP),--temp $(TEMP),) $(SIMNET) --out build/sp
+	$(VPY) tools/sp.py --network tcoil --corner $(CORNER) $(if $(TEMP),--temp $(TEMP),) --out build/sp
 
 hd: $(SIMDEP)
 	signoff sim $(CONFIG) hd3 --corner $(CORNER) $(AT) $(SIMNET)
@@ -74,9 +84,10 @@ esd: $(SIMDEP)
 test: venv
 	$(VPY) -m pytest -q tests
 
-signoff: venv extract model-osdi
+signoff: venv extract model-osdi tcoil-top
 	signoff run signoff/imapi_core.toml
 	signoff run $(CONFIG)
+	signoff run $(TCOIL)
 
 check: test signoff
 
@@ -133,10 +144,29 @@ model: venv extract model-osdi
 	  cp $$f model/imapi_$$c.mod; echo "model/imapi_$$c.mod"; \
 	done
 
+# The T-coil variant: its configuration supplies the cell imapi_top from build/tcoil/imapi_top.sp, a
+# copy of ip/imapi_top_tcoil.sp under that name, so that the pi's decks and their probes serve it.
+TCOIL     := signoff/imapi_tcoil.toml
+TCOIL_TOP := build/tcoil/imapi_top.sp
+TCOIL_RUN ?= build/signoff/imapi_tcoil
+tcoil-top: $(TCOIL_TOP)
+$(TCOIL_TOP): ip/imapi_top_tcoil.sp
+	mkdir -p $(dir $@)
+	{ echo "* generated by make tcoil-top from ip/imapi_top_tcoil.sp (the subcircuit renamed imapi_top); do not edit"; \
+	  sed -e 's/^\.subckt imapi_top_tcoil /.subckt imapi_top /' -e 's/^\.ends imapi_top_tcoil/.ends imapi_top/' $<; } > $@.tmp
+	@grep -q '^\.subckt imapi_top ' $@.tmp && grep -q '^\.ends imapi_top$$' $@.tmp || \
+	  { rm -f $@.tmp; echo "make tcoil-top: ip/imapi_top_tcoil.sp has no '.subckt imapi_top_tcoil' and '.ends imapi_top_tcoil' to rename" >&2; exit 1; }
+	mv $@.tmp $@
+
+tcoil: venv tcoil-top
+	signoff run $(TCOIL)
+	$(VPY) tools/tcoil.py --pi $(RUN) --tcoil $(TCOIL_RUN)
+
 RUN     ?= build/signoff/imapi
 datasheet: venv
-	$(VPY) tools/results.py --run $(RUN)
+	$(VPY) tools/results.py --run $(RUN) --tcoil-run $(TCOIL_RUN)
 	$(VPY) tools/datasheet.py --run $(RUN)
+	$(VPY) tools/tcoil.py --pi $(RUN) --tcoil $(TCOIL_RUN)
 
 clean:
 	rm -rf build

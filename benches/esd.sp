@@ -22,35 +22,45 @@ CLN  outn 0 100f
 * currents: the capacitor's own current, and each resistor's power (its current is
 * power / voltage). The post checks that these are not the zeros that ngspice writes for a
 * device that is not in the netlist.
+* Both tops: imapi_top's pad model has its coil LS (pad to P2); the T-coil variant's has L1 (pad to
+* the centre tap, which it names P2) and the termination on the coil's end, ENDP and ENDN. ngspice
+* saves the nodes and branches that the netlist has and drops the rest; a device that is not there
+* leaves an empty vector, which remzerovec takes out, and each write below takes every saved vector
+* that is left.
 .save v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) v(xdut.vcm) v(xdut.vgb)
-.save i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
+.save v(xdut.endp) v(xdut.endn)
+.save i(l.xdut.xlp.ls) i(l.xdut.xln.ls) i(l.xdut.xlp.l1) i(l.xdut.xln.l1) @ipp[current] @ipn[current]
 .save @c.xdut.xc.xa.xcbp.c1[i] @c.xdut.xc.xa.xcbn.c1[i]
 .save @n.xdut.xc.xa.xrgp.nr1[power] @n.xdut.xc.xa.xrgn.nr1[power]
 .save @n.xdut.xc.xt.xrp.nr1[power] @n.xdut.xc.xt.xrn.nr1[power]
 .control
 tran 0.05n 150n 0 0.2n
-write esd_pos_padp.raw v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) v(xdut.vcm) i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
+remzerovec
+write esd_pos_padp.raw
 linearize
 write esd_pos_padp_i.raw
 alterparam ap=0
 alterparam an=1
 reset
 tran 0.05n 150n 0 0.2n
-write esd_pos_padn.raw v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) v(xdut.vcm) i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
+remzerovec
+write esd_pos_padn.raw
 linearize
 write esd_pos_padn_i.raw
 alterparam ap=-1
 alterparam an=0
 reset
 tran 0.05n 150n 0 0.2n
-write esd_neg_padp.raw v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) v(xdut.vcm) i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
+remzerovec
+write esd_neg_padp.raw
 linearize
 write esd_neg_padp_i.raw
 alterparam ap=0
 alterparam an=-1
 reset
 tran 0.05n 150n 0 0.2n
-write esd_neg_padn.raw v(padp) v(padn) v(xdut.p2p) v(xdut.p2n) v(xdut.xc.gp) v(xdut.xc.gn) v(vdd) v(xdut.vcm) i(l.xdut.xlp.ls) i(l.xdut.xln.ls) @ipp[current] @ipn[current]
+remzerovec
+write esd_neg_padn.raw
 linearize
 write esd_neg_padn_i.raw
 * the two terminations in series, unpowered, at 0.1 V: (V(P2P) - V(P2N)) / 2 mA is one of them,
@@ -62,6 +72,7 @@ reset
 alter ITP dc=1m
 alter ITN dc=1m
 op
-write esd_rterm.raw v(xdut.p2p) v(xdut.p2n) v(xdut.vcm)
+remzerovec
+write esd_rterm.raw
 .endc
 .end

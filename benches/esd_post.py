@@ -48,10 +48,18 @@ def capacitor_current(p: raw.Plot, device: str, a: np.ndarray, b: np.ndarray):
     return i
 
 
+def term_nodes(p: raw.Plot) -> tuple[str, str]:
+    """The terminations' nodes: the coils' ends in the T-coil variant (ENDP, ENDN), else P2."""
+    if p.has("xdut.endp") and p.has("xdut.endn"):
+        return "xdut.endp", "xdut.endn"
+    return "xdut.p2p", "xdut.p2n"
+
+
 def termination_ohm() -> float:
     """One termination's resistance, from the deck's DC run: 1 mA through both in series."""
     p = raw.read_plot(bench.path("esd_rterm.raw"), "Operating Point")
-    r = float(np.real(p["xdut.p2p"][0] - p["xdut.p2n"][0])) / 2e-3
+    a, b = term_nodes(p)
+    r = float(np.real(p[a][0] - p[b][0])) / 2e-3
     if not 30 < r < 70:
         raise raw.RawError(f"esd_rterm.raw: termination {r:.4g} ohm, not near 50 ohm: the DC "
                            "run did not pass its 1 mA through the terminations")
@@ -72,7 +80,11 @@ def load(case: str) -> dict:
             f"esd_{case}.raw: does not drive {sign * I_PULSE:+g} A into PAD{pad.upper()} alone: "
             "the pad data are exchanged or the pulse is wrong"
         )
-    i_ls = np.real(p[f"i(l.xdut.xl{pad}.ls)"])
+    # the coil from the pad: the pi's LS (stage 2's share) or the variant's L1 (both stages')
+    coil = next((c for c in ("ls", "l1") if p.has(f"i(l.xdut.xl{pad}.{c})")), None)
+    if coil is None:
+        raise raw.RawError(f"esd_{case}.raw: no current of the pad model's coil (LS or L1)")
+    i_ls = np.real(p[f"i(l.xdut.xl{pad}.{coil})"])
     gp, gn = np.real(p["xdut.xc.gp"]), np.real(p["xdut.xc.gn"])
     p2p, p2n = np.real(p["xdut.p2p"]), np.real(p["xdut.p2n"])
     out = {
@@ -83,6 +95,7 @@ def load(case: str) -> dict:
         "vpad": float((np.real(p[f"pad{pad}"]) * sign).max() * sign),
         "vdd": float(np.real(p["vdd"]).max()),
         "share": float(np.mean(i_ls[flat] / drive[flat])),
+        "coil": coil,
         "igate": None,
     }
     pi = raw.read_plot(bench.path(f"esd_{case}_i.raw"), "Transient")
@@ -97,10 +110,10 @@ def load(case: str) -> dict:
             ig.append(float(np.abs(ir + ic).max()))
     if len(ig) == 2:
         out["igate"] = max(ig)
-    # across a termination: V(P2) - V(VCM), on the schematic and the extraction alike
+    # across a termination: V(P2) - V(VCM) (the variant: V(END) - V(VCM)), on the schematic and
+    # the extraction alike
     vcm = np.real(p["xdut.vcm"])
-    out["vterm"] = float(max(np.abs(p2 - vcm).max() for p2 in (np.real(p["xdut.p2p"]),
-                                                               np.real(p["xdut.p2n"]))))
+    out["vterm"] = float(max(np.abs(np.real(p[n]) - vcm).max() for n in term_nodes(p)))
     return out
 
 
@@ -112,7 +125,10 @@ def body() -> None:
     bench.emit("vp2_max_v", max(r["pos_padp"]["vp2_max"], r["pos_padn"]["vp2_max"]))
     bench.emit("vp2_min_v", min(r["neg_padp"]["vp2_min"], r["neg_padn"]["vp2_min"]))
     bench.emit("vdd_peak_v", max(x["vdd"] for x in r.values()))
-    bench.emit("stage2_share_pct", 100 * max(r["pos_padp"]["share"], r["pos_padn"]["share"]))
+    # the share of the pulse through the pad model's coil: stage 2's in the pi network, both
+    # stages' in the T-coil variant (its coil 1)
+    share = "stage2" if r["pos_padp"]["coil"] == "ls" else "coil1"
+    bench.emit(f"{share}_share_pct", 100 * max(r["pos_padp"]["share"], r["pos_padn"]["share"]))
     vals = [x["igate"] for x in r.values()]
     if any(v is None for v in vals):
         bench.note("igate_peak_ma: not measured: the netlist lacks the gate network's devices (an "
@@ -130,7 +146,7 @@ def body() -> None:
         bench.emit(f"vg_{c}_back_v", x["vg_min"] if pos else x["vg_max"])
         bench.emit(f"vpad_{c}_v", x["vpad"])
         bench.emit(f"vdd_{c}_v", x["vdd"])
-        bench.emit(f"stage2_{c}_pct", 100 * x["share"])
+        bench.emit(f"{share}_{c}_pct", 100 * x["share"])
         if x["igate"] is not None:
             bench.emit(f"igate_{c}_ma", 1e3 * x["igate"])
 

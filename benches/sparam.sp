@@ -16,12 +16,13 @@ CLN  outn 0 100f
 
 .save v(e1) v(e2) v(p1) v(p2) v(padp) v(padn)
 .control
-* 10 MHz to 12 GHz, both ends on the grid, 200 points a decade
-ac dec 200 10meg 12g
+* 10 MHz to 40 GHz, 200 points a decade (the posts interpolate 12 and 30 GHz): the rows read to 12 GHz,
+* the -10 dB crossing to 30 GHz, and the Touchstone file takes the whole sweep (a link simulation's)
+ac dec 200 10meg 40g
 write sparam_padp.raw v(e1) v(e2) v(p1) v(p2) v(padp) v(padn)
 alter VE1 acmag=0
 alter VE2 acmag=1
-ac dec 200 10meg 12g
+ac dec 200 10meg 40g
 write sparam_padn.raw v(e1) v(e2) v(p1) v(p2) v(padp) v(padn)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""sparam post: worst S11 of each pad and imapi.s2p from the two .ac runs."""
+"""sparam post: worst S11 of each pad to 12 GHz, where it first reaches -10 dB (to 30 GHz), and\nimapi.s2p (the whole sweep, 10 MHz to 40 GHz) from the two .ac runs."""
 
 import os
 import sys
@@ -9,6 +9,7 @@ from imapi import bench, raw, rf  # noqa: E402
 
 PADS = ["PADP", "PADN"]
 BAND = (10e6, 12e9)
+CROSS = (10e6, 30e9)  # where |S11| first reaches -10 dB: the datasheet's pi against T-coil
 
 
 def load(k: int, fname: str) -> tuple[object, rf.PortRun]:
@@ -37,6 +38,13 @@ def body() -> None:
             worst, at = rf.max_db(f, s[:, j, j], *BAND)
             bench.emit(name, worst)
             bench.emit(name.replace("_max_db", "_worst_ghz"), at / 1e9)
+        cross = name.replace("_max_db", "_cross_ghz")
+        with bench.figure(cross):
+            fx = rf.rise_through(f, s[:, j, j], -10.0, *CROSS)
+            if fx is None:
+                bench.note(f"{cross}: abs(S11) stays under -10 dB up to {CROSS[1] / 1e9:g} GHz")
+            else:
+                bench.emit(cross, fx / 1e9)
 
 
 if __name__ == "__main__":

@@ -204,9 +204,17 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - The T-coil variant as first drawn reduced to the pi network.
      - high
      - The variant with both pi devices and the gate coupling on the centre tap, the
-       termination alone at the coil's end.
-     - The variant's sparam and ac benches and the datasheet's comparison.
-     - Open: the variant is not built (signoff/pending, tcoil_variant).
+       termination alone at the coil's end (ip/imapi_top_tcoil.sp, imapi_core_tcoil.sp,
+       imapi_tcoil.sp); the coils from the bridged T-coil equations with C the tap's whole
+       512 fF, then tuned for the least S11.
+     - The variant's sign-off run (``signoff run signoff/imapi_tcoil.toml``, same commit as the
+       sign-off run: the sparam, ac, hd3, noise and esd benches at every locked corner, own rows
+       at the specification's limits, and the planted fault tcoil_coupling_reversed); the
+       datasheet's comparison (``make tcoil``) from it and the sign-off run; the coils' tuning
+       (design notes, T-coil variant).
+     - Met: the variant's S11 -15.2 dB at worst (ss_hot) to 12 GHz, under -10 dB past 30 GHz at
+       every corner; the tuning raised L1 by 24 % and L2 by 15 % and kept k at 0.321 (C_B 59 fF):
+       no collapse towards the pi. Schematic figures (not drawn).
    * - G6
      - The gate resistor on VGB makes a high-pass; at 23 kohm its corner was 4.4 MHz.
      - medium

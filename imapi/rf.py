@@ -89,6 +89,31 @@ def max_db(f, sjk, f1: float, f2: float) -> tuple[float, float]:
     return float(ds[i]), float(fs[i])
 
 
+def rise_through(f, sjk, level_db: float, f1: float, f2: float) -> float | None:
+    """The first frequency from f1 up to f2 at which abs(S) reaches level_db (dB), interpolated
+    (dB linear in log f) between the last grid point below it and the first at or above; f1 itself
+    if abs(S) is there already; None if it stays below up to f2. A sweep that does not reach both
+    ends is an error."""
+    f = np.real(np.asarray(f)).astype(float)
+    d = db(np.asarray(sjk))
+    if f[0] > f1 * (1 + 1e-9) or f[-1] < f2 * (1 - 1e-9):
+        raise ValueError(f"the sweep {f[0]:g} to {f[-1]:g} Hz does not cover {f1:g} to {f2:g} Hz")
+    lf, lf1, lf2 = np.log(f), np.log(f1), np.log(f2)
+    if np.interp(lf1, lf, d) >= level_db:
+        return float(f1)
+    inside = np.flatnonzero((f > f1) & (f <= f2 * (1 + 1e-9)) & (d >= level_db))
+    if inside.size:
+        k = int(inside[0])
+        x0, d0 = (lf[k - 1], d[k - 1]) if f[k - 1] >= f1 else (lf1, np.interp(lf1, lf, d))
+        return float(np.exp(x0 + (level_db - d0) * (lf[k] - x0) / (d[k] - d0)))
+    if np.interp(lf2, lf, d) >= level_db:       # reached between the last grid point and f2
+        k = int(np.searchsorted(f, f2))
+        x0, d0 = lf[k - 1], d[k - 1]
+        d2 = np.interp(lf2, lf, d)
+        return float(np.exp(x0 + (level_db - d0) * (lf2 - x0) / (d2 - d0)))
+    return None
+
+
 def write_touchstone(path: str, f, s, z0: float = 50.0, name: str = "imapi",
                      comments: str = "") -> str:
     """Write S (nf, n, n) as a Touchstone file through scikit-rf; returns the file written."""

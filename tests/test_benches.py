@@ -107,6 +107,17 @@ def test_vcm_impedance(tmp_path):
     assert r.figures["zvcm_open_max_ohm"] == pytest.approx(20, rel=1e-3)
 
 
+def loop_current(r_loop):
+    """The current through the terminations, r_loop in all, from the driven side's two diodes at
+    (1 A - i_t) / 2 each to the other side's at i_t / 2: i_t = (kT/q) ln(((1 - i_t) / 2 / Is + 1) /
+    (i_t / 2 / Is + 1)) / r_loop, by fixed-point iteration."""
+    vt = K_B * T / Q_E
+    i_t = 1e-3
+    for _ in range(60):
+        i_t = vt * math.log(((1 - i_t) / 2 / 1e-14 + 1) / (i_t / 2 / 1e-14 + 1)) / r_loop
+    return i_t
+
+
 def test_esd_of_ideal_diodes(tmp_path):
     """Equal diodes at the pad and P2, 0.5 ohm clamp: half the current each, V(VDD) = 0.5 V."""
     r = si.run_bench("esd", si.ESD, tmp_path)
@@ -123,12 +134,25 @@ def test_esd_of_ideal_diodes(tmp_path):
     assert "igate_peak_ma: not measured" in r.stderr
     # the terminations: 50 ohm each; between the driven side's diodes at (1 A - i_t) / 2 and the
     # other side's at i_t / 2, i_t = V / 100 ohm with V the difference of their diode voltages
-    vt = K_B * T / Q_E
-    i_t = 1e-3
-    for _ in range(60):
-        i_t = vt * math.log(((1 - i_t) / 2 / 1e-14 + 1) / (i_t / 2 / 1e-14 + 1)) / 100
+    i_t = loop_current(100)
     assert r.figures["rterm_ohm"] == pytest.approx(50, rel=1e-3)
     # VCM sits midway: V(P2) - V(VCM) over one termination is i_t
+    assert r.figures["iterm_peak_ma"] == pytest.approx(1e3 * i_t, rel=2e-2)
+
+
+def test_esd_of_the_tcoil_arrangement(tmp_path):
+    """The T-coil variant's top: the whole pulse through coil 1, the terminations read at the coils'
+    ends (ENDP, ENDN), not at the taps that the variant names P2."""
+    r = si.run_bench("esd", si.ESD_TCOIL, tmp_path)
+    assert r.returncode == 0, r.stderr
+    vd = K_B * T / Q_E * math.log(0.5 / 1e-14 + 1)
+    assert r.figures["vdd_peak_v"] == pytest.approx(0.5, abs=1e-3)
+    assert r.figures["vg_max_v"] == pytest.approx(0.5 + vd, abs=2e-3)
+    assert r.figures["vg_min_v"] == pytest.approx(-vd, abs=2e-3)
+    assert r.figures["coil1_share_pct"] == pytest.approx(100, abs=0.1)
+    assert "stage2_share_pct" not in r.figures
+    i_t = loop_current(120)
+    assert r.figures["rterm_ohm"] == pytest.approx(50, rel=1e-3)
     assert r.figures["iterm_peak_ma"] == pytest.approx(1e3 * i_t, rel=2e-2)
 
 

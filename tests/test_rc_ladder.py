@@ -129,3 +129,20 @@ def test_no_crossing_is_an_error_not_the_sweep_end():
     f = np.logspace(7, 10, 100)
     with pytest.raises(ac.MeasureError, match="never falls"):
         ac.bandwidth(f, np.ones_like(f), 100e6)
+
+
+def test_rise_through_a_shunt_capacitor():
+    """A 50 ohm port into C alone: S11 = -jx / (2 + jx), x = w C Z0, so abs(S11) reaches -10 dB
+    where x^2 = 0.4 / 0.9 (abs(S11)^2 = 0.1), interpolated on a grid of 200 points a decade."""
+    c = 0.5e-12
+    f = 10e6 * 10 ** (np.arange(0, 801) / 200)          # 10 MHz to 100 GHz
+    x = 2 * np.pi * f * c * Z0
+    s11 = -1j * x / (2 + 1j * x)
+    want = np.sqrt(0.4 / 0.9) / (2 * np.pi * c * Z0)
+    assert rf.rise_through(f, s11, -10.0, 10e6, 30e9) == pytest.approx(want, rel=2e-3)
+    # still under -10 dB at the top of a shorter search: no crossing
+    assert rf.rise_through(f, s11, -10.0, 10e6, 0.9 * want) is None
+    # already over the level at the search's start
+    assert rf.rise_through(f, s11, -10.0, 1.1 * want, 30e9) == pytest.approx(1.1 * want)
+    with pytest.raises(ValueError, match="does not cover"):
+        rf.rise_through(f, s11, -10.0, 1e6, 30e9)

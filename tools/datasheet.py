@@ -38,18 +38,19 @@ def fail(msg):
 class Run:
     """One sign-off run folder: its bench folders, raw files and printed figures."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, config="signoff/imapi.toml"):
         self.folder = Path(folder)
+        self.config = config
         if not (self.folder / "report.json").exists():
             fail(f"{self.folder} is no sign-off run (no report.json): run `make signoff` "
-                 "or `signoff run signoff/imapi.toml` first")
+                 f"or `signoff run {config}` first")
         if not (self.folder / "spec" / "table.md").exists():
             fail(f"{self.folder}/spec/table.md is missing: the run did not finish")
-        self.by = results.made_by(self.folder)          # fails on a stale run
+        self.by = results.made_by(self.folder, config)  # fails on a stale run
         self.commit = re.search(r"at commit (\w+)", self.by).group(1)
         self.corners = list(corners("datasheet"))
-        config = tomllib.loads((ROOT / "signoff" / "imapi.toml").read_text())
-        self.benches = [b["name"] for b in config.get("bench", [])]
+        conf = tomllib.loads((ROOT / config).read_text())
+        self.benches = [b["name"] for b in conf.get("bench", [])]
 
     def dir(self, bench, corner):
         d = self.folder / "spec" / bench / corner
@@ -84,7 +85,13 @@ class Run:
         return f[name]
 
     def stamp(self, what):
-        return f"signoff run signoff/imapi.toml, commit {self.commit}; {what}"
+        return f"signoff run {self.config}, commit {self.commit}; {what}"
+
+
+def splice(text, begin, end, lines):
+    """text with what stands between the markers begin and end (both kept) replaced by lines."""
+    a, b = text.index(begin), text.index(end) + len(end)
+    return text[:a] + "\n".join(lines) + text[b:]
 
 
 def save(fig, run, name, what):
@@ -98,16 +105,27 @@ def save(fig, run, name, what):
     return path
 
 
+def s_params(run, c):
+    """Frequencies and the pads' S matrix from the sparam bench's two runs at corner c."""
+    p = run.plot("sparam", c, "sparam_padp.raw", "AC")
+    n = run.plot("sparam", c, "sparam_padn.raw", "AC")
+    runs = [rf.PortRun(driven=0, emf=[p["e1"], p["e2"]], v=[p["p1"], p["p2"]], label="padp"),
+            rf.PortRun(driven=1, emf=[n["e1"], n["e2"]], v=[n["p1"], n["p2"]], label="padn")]
+    return p.scale, rf.s_matrix(runs, ["PADP", "PADN"])
+
+
+def diff_gain(run, c):
+    """Frequencies and V(OUTP,OUTN)/V_a from the ac bench at corner c."""
+    p = run.plot("ac", c, "ac.raw", "AC")
+    return p.scale, (p["outp"] - p["outn"]) / ((p["e1"] - p["e2"]) / 2)
+
+
 def plot_s11(run):
     fig, axes = plt.subplots(1, 2, figsize=(7.2, 3.0), sharey=True)
     for c in run.corners:
-        p = run.plot("sparam", c, "sparam_padp.raw", "AC")
-        n = run.plot("sparam", c, "sparam_padn.raw", "AC")
-        runs = [rf.PortRun(driven=0, emf=[p["e1"], p["e2"]], v=[p["p1"], p["p2"]], label="padp"),
-                rf.PortRun(driven=1, emf=[n["e1"], n["e2"]], v=[n["p1"], n["p2"]], label="padn")]
-        s = rf.s_matrix(runs, ["PADP", "PADN"])
+        f, s = s_params(run, c)
         for k, ax in enumerate(axes):
-            ax.semilogx(p.scale / 1e9, rf.db(s[:, k, k]), color=COLOURS.get(c), lw=1, label=c)
+            ax.semilogx(f / 1e9, rf.db(s[:, k, k]), color=COLOURS.get(c), lw=1, label=c)
     for k, ax in enumerate(axes):
         ax.axhline(-10, color="r", ls="--", lw=0.8)
         ax.axvspan(12, 100, color="0.9")
@@ -125,9 +143,7 @@ def plot_s11(run):
 def plot_gain(run):
     fig, (ag, ad) = plt.subplots(1, 2, figsize=(7.2, 3.0))
     for c in run.corners:
-        p = run.plot("ac", c, "ac.raw", "AC")
-        f = p.scale
-        h = (p["outp"] - p["outn"]) / ((p["e1"] - p["e2"]) / 2)
+        f, h = diff_gain(run, c)
         ag.semilogx(f / 1e9, 20 * np.log10(np.abs(h)), color=COLOURS.get(c), lw=1, label=c)
         band = (f >= 100e6) & (f <= 14e9)
         ad.plot(f[band] / 1e9, ac.group_delay(f, h)[band] * 1e12, color=COLOURS.get(c), lw=1)
@@ -423,8 +439,7 @@ def main():
                 "pending).", ""]
     out += ["![imapi_core](imapi_core.png)", "",
             "*The drawn core, its size in the title (`make png` from the GDS of `make gds`).*", "", END]
-    a, b = text.index(BEGIN), text.index(END) + len(END)
-    SHEET.write_text(text[:a] + "\n".join(out) + text[b:])
+    SHEET.write_text(splice(text, BEGIN, END, out))
     print(f"datasheet: {SHEET.relative_to(ROOT)} and its plots from {run.folder}")
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Usage: tools/results.py [--run build/signoff/imapi]"""
+"""Usage: tools/results.py [--run build/signoff/imapi] [--tcoil-run build/signoff/imapi_tcoil]"""
 import argparse
 import hashlib
 import json
@@ -55,8 +55,8 @@ def git(*args):
     return out.stdout.strip()
 
 
-def made_by(run):
-    """'signoff run ... at commit X, every locked corner, verdict V' for a run of the files as they stand."""
+def made_by(run, config="signoff/imapi.toml"):
+    """'signoff run CONFIG at commit X, every locked corner, verdict V' for a run of the files as they stand."""
     report = Path(run) / "report.json"
     if not report.exists():
         fail(f"{report} is missing")
@@ -74,17 +74,41 @@ def made_by(run):
     # what this script and tools/datasheet.py write from the run is no change to what the run judged
     dirty = " (with uncommitted changes)" if git("status", "--porcelain", "--untracked-files=no", "--", ".",
                                                  *(f":!{p}" for p in GENERATED)) else ""
-    return (f"`signoff run signoff/imapi.toml` at commit {commit}{dirty}, "
+    return (f"`signoff run {config}` at commit {commit}{dirty}, "
             f"every locked corner, verdict {verdict}")
+
+
+def commit_of(by):
+    """The commit (and any '(with uncommitted changes)') that made_by names."""
+    return re.search(r"at commit (\w+(?: \(with uncommitted changes\))?)", by).group(1)
+
+
+def state_of(row, key, stretch, pend):
+    status = row["Status"].replace(" (stretch)", "")
+    if stretch:
+        return f"stretch, {status}"
+    if key in pend:
+        return f"pending ({status})"
+    if status.startswith("met"):
+        return status                           # 'met on the schematic' until the core is drawn
+    return f"not met ({status}) and not pending"
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--run", default=str(ROOT / "build" / "signoff" / "imapi"))
+    ap.add_argument("--tcoil-run", default=str(ROOT / "build" / "signoff" / "imapi_tcoil"),
+                    help="the T-coil variant's sign-off run (signoff/imapi_tcoil.toml), of the same commit")
     args = ap.parse_args()
     run = Path(args.run)
     rows = read_table(run / "spec" / "table.md")
     by = made_by(run)
+    trun = Path(args.tcoil_run)
+    trows = read_table(trun / "spec" / "table.md")
+    tby = made_by(trun, "signoff/imapi_tcoil.toml")
+    if commit_of(tby) != commit_of(by):
+        fail(f"the pi's run is of commit {commit_of(by)} and the T-coil variant's of {commit_of(tby)}: "
+             "run both at one commit (make signoff)")
     # the locked rows of the specification, then the project's own rows of signoff/imapi.toml
     limits = tomllib.loads((ROOT / "signoff" / "imapi.limits.toml").read_text())["spec"]
     own = tomllib.loads((ROOT / "signoff" / "imapi.toml").read_text()).get("spec", [])
@@ -108,20 +132,24 @@ def main():
         name = lim["name"] + (" (own row)" if lim["own"] else "")
         key = f"imapi:spec:{lim['name']}"
         worst = f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "not measured"
-        status = row["Status"].replace(" (stretch)", "")
-        if lim.get("stretch"):
-            state = f"stretch, {status}"
-        elif key in pend:
-            state = f"pending ({status})"
-        elif status.startswith("met"):
-            state = status                      # 'met on the schematic' until the core is drawn
-        else:
-            state = f"not met ({status}) and not pending"
+        state = state_of(row, key, lim.get("stretch"), pend)
         bench = lim["figure"].split(".")[0]
         net = "model" if bench in ("model", "eye") else core
         out.append(f"| {name} | {row['Limit']} {row['Unit']} | {worst} | {row['Where'] or '-'} "
                    f"| {net} | {state} |")
-    out += ["", END]
+    # the T-coil variant's own rows (signoff/imapi_tcoil.toml), marked as the variant's
+    tlim = {l["about"]: l for l in tomllib.loads((ROOT / "signoff" / "imapi_tcoil.toml").read_text())["spec"]}
+    for row in trows:
+        lim = tlim.get(row["Row"].replace("\\|", "|"))
+        if lim is None:
+            fail(f"the T-coil variant's row '{row['Row']}' is not in signoff/imapi_tcoil.toml")
+        worst = f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "not measured"
+        state = state_of(row, f"imapi_tcoil:spec:{lim['name']}", lim.get("stretch"), pend)
+        out.append(f"| T-coil variant: {lim['name']} (own row) | {row['Limit']} {row['Unit']} | {worst} "
+                   f"| {row['Where'] or '-'} | T-coil variant, schematic | {state} |")
+    out += ["", f"The T-coil variant's rows (the project's own, at the specification's limits) are from {tby}; "
+            "the variant is not drawn, its core carries the pi core's extracted wiring as capacitors "
+            "(datasheet, T-coil variant).", "", END]
 
     # the README and the datasheet carry the same table
     docs = {path: path.read_text() for path in (ROOT / "README.md", ROOT / "doc" / "datasheet.md")
@@ -134,10 +162,15 @@ def main():
     spec.mkdir(exist_ok=True)
     shutil.copy(run / "spec" / "table.md", spec / "table.md")
     shutil.copy(run / "spec" / "values.csv", spec / "values.csv")
+    (spec / "tcoil").mkdir(exist_ok=True)
+    shutil.copy(trun / "spec" / "table.md", spec / "tcoil" / "table.md")
+    shutil.copy(trun / "spec" / "values.csv", spec / "tcoil" / "values.csv")
     (spec / "run.md").write_text(
-        "# The run behind spec/table.md and spec/values.csv\n\n"
-        "Both files are written by signoff and copied here by tools/results.py; this note is written "
-        f"by the same script.\n\nMade by {by}.\n")
+        "# The runs behind spec/\n\n"
+        "spec/table.md and spec/values.csv (the pi network, the specification's rows and the project's own) "
+        "and spec/tcoil/table.md and spec/tcoil/values.csv (the T-coil variant's own rows) are written by "
+        "signoff and copied here by tools/results.py; this note is written by the same script.\n\n"
+        f"The pi: made by {by}.\n\nThe T-coil variant: made by {tby}.\n")
     for path, text in docs.items():
         a, b = text.index(BEGIN), text.index(END) + len(END)
         path.write_text(text[:a] + "\n".join(out) + text[b:])

@@ -304,6 +304,114 @@ in the worst mismatch sample, against -42 dBc) miss them, and every binding row 
 stretch rows miss as before: group-delay ripple 5.52 ps at ss_hot_bcs, RLM 0.804 on the model at
 ss_hot (the higher gain compresses more at 1.0 Vppd).
 
+## T-coil variant (the specification's later work; review G5)
+
+The specification names a T-coil variant of the same input for comparison. It keeps every device
+and changes only the network between each pad and the pair. Design review G5 showed that a T-coil
+with only stage 1 on its centre tap and P2 (stage 2, the termination, the coupling) on its end
+collapses into the π: the end's capacitance alone limits S11, and tuning drives L1 and k to zero.
+So the variant has nothing on the pad, both π stages of the pad and the pair's 2.3 pF coupling on
+the centre tap, and the 50 Ω termination alone at the coil's end: the classic arrangement, in
+which a bridged T-coil with a load C on its tap presents R_T at its input at every frequency.
+
+### The files
+
+- `ip/imapi_tcoil.sp` (PAD TAP END VSS): the pad branch of imapi_padind, coil 1 from the pad to the
+  tap and coil 2 from the tap to the end, each with imapi_padind's series-branch form scaled with
+  its inductance (eddy loop LE = 0.2 L, RE = 16 ohm/nH, KE 0.3; skin branch RS = 6.797 ohm/nH, L0 =
+  0.2 L, R0 = 1.6 ohm/nH), so that each keeps Q 8.1 at 10 GHz and reads 1.006 L there; K12 couples
+  the two main windings, series-aiding from the pad through the tap to the end; C_B from the pad to
+  the end. Coil 1 carries the whole ESD current (DC 0.77 ohm).
+- `ip/imapi_core_tcoil.sp` (P2P P2N ENDP ENDN OP ON OUTP OUTN VCM VGB NBIAS VDD VSS): the π core's
+  blocks rearranged. The taps are named P2P and P2N, so that the benches' probes of P2 (the ac
+  bench's gain at the pair's input, the hd3 bench's, the esd bench's P2 and its gate network) read
+  the same node as in the π; the ends are ENDP and ENDN, where the esd bench reads the
+  termination's current.
+- `ip/imapi_top_tcoil.sp`: imapi_top's ports and blocks, the T-coil pad models and the variant's
+  core. `signoff/imapi_tcoil.toml` gives it to the π's decks as the cell imapi_top, through
+  `build/tcoil/imapi_top.sp`, the same file with its subcircuit renamed (`make tcoil-top`), so
+  the five benches and their posts serve both networks unchanged; the esd deck saves the π's coil
+  LS and the variant's L1 and the variant's ends, and ngspice keeps what the netlist has
+  (`remzerovec` drops the empty vectors of devices that are not there).
+
+**Wiring.** Not drawn, the variant's core carries on each net one capacitor to VSS: the sum of
+every wiring capacitor that the π core's extraction (`make extract`, layout of 3bc5e71) puts on
+the same net. The tap takes the π's PAD net (45.66 fF: stage 1's plate and drain stacks) and its
+P2 net (67.65 fF: stage 2, the bridge to the gate capacitor and the feed to the termination) whole,
+113.3 fF; the end 10 fF held for the termination's head and a feed from the coil (not a net of
+the π's extraction; its feed is inside P2's 67.65 fF, which the tap keeps too); the gates 55.9 and
+55.4 fF; the drains 30.6 fF each plus the followers' gates, 25.7 fF each, placed on the drains
+(the 1.6 pF coupling between them is a short in band); the outputs 31.3 fF. The tails' 55 fF sit
+inside imapi_amp on 2.94 pF and are left out (2 %).
+
+This basis is not the π's extraction: lumped to VSS, a coupling between two nets that move
+together (OP to its own follower's gate, 2.9 fF) counts whole, and couplings to nets that move
+against it count once. On it the π itself reads lower than extracted. A scratch configuration
+(not committed: signoff/imapi.toml with the core's cell given as imapi_core.sp carrying the same
+per-net capacitors, PAD 45.66 and P2 67.65 fF in place of the tap's sum; `signoff sim ... ac
+--corner` the five corners, at commit 4fa4e83 with this section's files uncommitted) gave the
+π's bandwidth 8.81 / 8.13 / 8.01 / 8.26 / 9.52 GHz (tt / ss_cold / ss_hot / ss_hot_bcs /
+ff_cold) against 9.05 / 8.33 / 8.18 / 8.45 / 9.84 GHz extracted, its gain 0.08 to 0.11 dB higher,
+and its group-delay ripple 3.51 / 4.78 / 4.47 / 5.59 / 3.24 ps against 3.90 / 5.11 / 4.79 / 5.52 /
+4.31 ps. The variant's bandwidth is therefore likely 0.17 to 0.32 GHz short of what its
+extraction would give, and its gain about 0.1 dB over.
+
+### The coils: from the equations to the tuning
+
+**The tap's capacitance.** An AC current into one tap of the variant's core with the coils
+removed (the taps' DC from VCM through 1 Mohm; the schematic with the wiring above), read as
+Im(Y)/ω at 2 GHz (a scratch deck): both stages and the pair behind its coupling 398 fF at tt (392
+at ff_cold to 404 at ss_hot), with the tap's 113.3 fF of wiring C = 512 fF at tt (505 to 517 fF). That is
+200 fF more than the architecture's 280 to 310 fF: the pair is wider and its coupling larger
+since the plan (gain closure), and the wiring was extracted since.
+
+**The equations.** For R_T = 50 ohm and ζ = 1/√2 (flat magnitude, k = 1/3): L1 = L2 = (R_T² C/4)
+(1 + 1/(4ζ²)) = 0.48 nH, M = (R_T² C/4)(1 - 1/(4ζ²)) = 0.16 nH, C_B = C/(16ζ²) = 64 fF; pad to end
+L1 + L2 + 2M = R_T² C = 1.28 nH. For ζ = √3/2 (flat group delay, k = 1/2): L1 = L2 = 0.427 nH,
+M = 0.213 nH, C_B = 42.7 fF.
+
+**The tuning.** Nelder-Mead (scipy) on L1, L2, k and C_B, each coil's loss scaled with its L, the
+objective the worst |S11| at pad P from 10 MHz to 12 GHz over the five corners (the sparam
+bench's deck and band, parameterised scratch copies of the variant's netlists run by plain
+ngspice with signoff's corner headers; they read within 0.02 dB of `signoff sim` at the start
+and the end). The steps that lowered the worst, worst corner ss_hot throughout:
+
+| evaluation | L1 (nH) | L2 (nH) | k | C_B (fF) | worst S11, tt / ss_cold / ss_hot / ss_hot_bcs / ff_cold (dB) |
+|---|---|---|---|---|---|
+| 1, the equations (ζ = 1/√2) | 0.480 | 0.480 | 0.333 | 64.0 | -16.74 / -14.94 / **-14.67** / -19.07 / -19.64 |
+| 2 | 0.504 | 0.480 | 0.333 | 64.0 | -17.07 / -15.16 / **-14.90** / -19.46 / -19.96 |
+| 9 | 0.521 | 0.455 | 0.361 | 63.4 | -16.22 / -15.37 / **-15.09** / -16.74 / -16.85 |
+| 28 | 0.551 | 0.494 | 0.332 | 58.5 | -16.45 / -15.44 / **-15.17** / -17.28 / -17.43 |
+| 40 | 0.580 | 0.528 | 0.316 | 56.9 | -16.23 / -15.49 / **-15.22** / -17.14 / -17.27 |
+| 72 (kept; 200 evaluations in all) | 0.597 | 0.553 | 0.321 | 58.9 | -16.02 / -15.35 / **-15.25** / -16.73 / -16.81 |
+
+The worst at ss_hot sits at two places that the coils trade: a broad hump near 2 to 4 GHz (the
+equations' worst, at 3.3 GHz) and the rise towards 12 GHz (the kept coils' worst, at 12 GHz). Under
+the hump lies a floor that no coil reaches: in a single-ended drive the VCM driver's impedance (up
+to 17.4 ohm, vcmz bench) adds to the termination, and the input reads 63 to 65 ohm from 100 MHz to
+1 GHz at tt (S11 -18.2 to -19.3 dB), in the π as in the variant. The tuning gained 0.6 dB at
+ss_hot and gave up 2.3 to 2.8 dB at the fast corners, which keep 6.7 dB of margin or more. It raised L1 by 24 % and
+L2 by 15 % over the equations and left k near 1/3 and C_B near C/8: **it did not drive L1 or the
+coupling towards zero**, the collapse of review G5; pad to end the coils hold 1.52 nH against
+R_T² C = 1.28 nH, C_B 8 % under C/8. The equations leave out the pad's own branch (35 fF) and the
+end's 10 fF. The kept values
+are in ip/imapi_tcoil.sp (0.597 and 0.553 nH, k 0.321, 59 fF).
+
+The flat-delay start (ζ = √3/2), in the variant's sign-off configuration with only the coil's
+values changed (scratch, the sparam and ac benches at the five corners): worst S11 -14.69 dB
+(ss_hot), bandwidth 8.68 / 7.82 / 7.70 / 8.51 / 9.78 GHz and group-delay ripple 4.36 / 5.30 / 4.98
+/ 4.49 / 3.82 ps, against the kept coils' 9.27 / 8.26 / 8.12 / 9.22 / 10.56 GHz and 5.95 / 6.58 /
+6.25 / 4.30 / 5.87 ps (the variant's sign-off run, datasheet). It buys 1.3 to 2.1 ps of ripple at
+four corners (0.2 ps worse at ss_hot_bcs) with 0.4 to 0.8 GHz of bandwidth, and the bandwidth row
+would fail at ss_cold and ss_hot (against 8 GHz): the kept coils stay at the flat-magnitude point.
+
+**The planted fault.** Coil 2 wound the wrong way round (K12 at -0.321, `tests/faults/
+tcoil_coupling_reversed.patch`): the coils' mutual inductance subtracts, the network no longer
+presents 50 ohm at the pad, and S11 at pad P reads -4.3 to -4.5 dB over the five corners; the
+variant's s11_padp row catches it.
+
+The comparison of the two networks, from one sign-off commit, is in the datasheet (T-coil variant).
+
 ## ESD: the gate behind a capacitor, and the kit's junction resistance
 
 The specification fixes each stage as an sg13_hv NMOS (G = VSS) and an sg13_hv PMOS (G = VDD)
