@@ -5,10 +5,13 @@ Each finding of the imapi design review (round one on the plan, F1 to F10; round
 first cut, R1 to R6; round three on the gain closure and the T-coil variant, G1 to G6) and each
 case of the second review of the plan that held (P1), with its failing case, severity, fix, the
 run that covers it and its state. "The sign-off run" is ``signoff run signoff/imapi.toml`` at
-commit 3bc5e71 (every locked corner, the core extracted from its layout with its fingers merged,
-``make extract``; verdict PASS), with ``signoff run signoff/imapi_core.toml`` at the same commit;
-spec/table.md holds its table. "Schematic hd3" is ``signoff sim signoff/imapi.toml hd3
---schematic --corner C --samples 0`` at that commit, whose device names give the margins.
+commit 8b260ee (every locked corner, the core extracted from its layout with its fingers merged,
+``make extract``; verdict PASS), with ``signoff run signoff/imapi_core.toml`` and ``signoff run
+signoff/imapi_tcoil.toml`` (the T-coil variant) at the same commit; spec/table.md holds its table.
+The circuit of the IP is that of commit 3bc5e71, whose run gave the same figures (S11 read
+0.001 dB lower there, before the sparam bench's sweep went to 40 GHz). "Schematic hd3" is
+``signoff sim signoff/imapi.toml hd3 --schematic --corner C --samples 0`` at 3bc5e71, whose device
+names give the margins.
 Severity: high, a row of the specification fails; medium, a row holds by less than its
 architecture budget or only at some corners; low, a figure the datasheet must state.
 

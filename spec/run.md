@@ -1,5 +1,7 @@
-# The run behind spec/table.md and spec/values.csv
+# The runs behind spec/
 
-Both files are written by signoff and copied here by tools/results.py; this note is written by the same script.
+spec/table.md and spec/values.csv (the pi network, the specification's rows and the project's own) and spec/tcoil/table.md and spec/tcoil/values.csv (the T-coil variant's own rows) are written by signoff and copied here by tools/results.py; this note is written by the same script.
 
-Made by `signoff run signoff/imapi.toml` at commit 3bc5e71 (with uncommitted changes), every locked corner, verdict PASS.
+The pi: made by `signoff run signoff/imapi.toml` at commit 8b260ee, every locked corner, verdict PASS.
+
+The T-coil variant: made by `signoff run signoff/imapi_tcoil.toml` at commit 8b260ee, every locked corner, verdict PASS.

@@ -1,7 +1,7 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| \|S11\| at pad P, worst from 10 MHz to 12 GHz, extracted, with the inductor model | at most -10 | -11.164 | dB | ff_cold | -11.53 | -11.164 | met on the schematic |
-| \|S11\| at pad N, worst from 10 MHz to 12 GHz, extracted, with the inductor model | at most -10 | -11.175 | dB | ff_cold | -11.547 | -11.175 | met on the schematic |
+| \|S11\| at pad P, worst from 10 MHz to 12 GHz, extracted, with the inductor model | at most -10 | -11.163 | dB | ff_cold | -11.529 | -11.163 | met on the schematic |
+| \|S11\| at pad N, worst from 10 MHz to 12 GHz, extracted, with the inductor model | at most -10 | -11.174 | dB | ff_cold | -11.547 | -11.174 | met on the schematic |
 | differential gain at 100 MHz, extracted | at least 0, at most 3 | 0.43462 | dB | ss_hot_bcs | 0.43462 | 2.0096 | met on the schematic |
 | 3-dB bandwidth of the differential gain, extracted | at least 8 | 8.1757 | GHz | ss_hot | 8.1757 | 9.8439 | met on the schematic |
 | third harmonic at the output for a 500 mVppd, 1 GHz input, transistors | at most -40 | -41.954 | dBc | ss_hot | -46.88 | -41.954 | met on the schematic |
