@@ -493,3 +493,23 @@ the architecture's 50 mV; the extracted core, with a little less gain, would swi
 device names that give the margin exist only on the schematic. Fix: 56 fingers on the same
 diode (1.87 mA): 53.2 mV at ss_cold, 57.4 mV at ss_hot. It cost 0.07 GHz at ss_hot (8.18 GHz,
 extracted) and 0.2 ps of group-delay ripple.
+
+## esd bench: no raw file on the extracted core once it saved the variant's probes (esd bench, tt)
+
+To serve the T-coil variant as well, the esd deck first wrote every saved vector with a bare
+`write` (the variant has the coil L1 and the ends ENDP, ENDN; the π has LS). On the π's extracted
+core every case then failed, "no writable vector found": the gate networks' device probes
+(`@c...[i]`, `@n...[power]`) of a netlist that lacks those devices are empty vectors, and one empty
+vector voids a bare `write` (a missing node or branch is dropped at parse time and does no harm).
+Fix: `remzerovec` after each analysis, then the bare `write`; the extracted π reads as before
+(+2.04 / -1.30 V at tt), and the post still reports the gate current as not measured there.
+
+## T-coil variant: the flat-delay coils lose the bandwidth row (scratch sparam and ac runs)
+
+Coils from the bridged T-coil equations at ζ = √3/2 (k = 1/2, L1 = L2 = 0.427 nH, C_B = 42.7 fF,
+for a flat group delay at the tap) cut the variant's group-delay ripple by 1.3 to 2.1 ps at four
+corners but gave a bandwidth of 7.82 GHz at ss_cold and 7.70 GHz at ss_hot, under the 8 GHz row
+(the variant's configuration with only the coil's values changed, at commit 4fa4e83 with the
+variant's files uncommitted). Cause: the flat-delay response rolls off earlier at the tap, and the
+chain after the gates has no margin to give. Fix: the variant keeps the flat-magnitude start
+(ζ = 1/√2), tuned for S11 (design notes, T-coil variant).
