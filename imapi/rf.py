@@ -70,6 +70,12 @@ def db(x) -> np.ndarray:
     return 20 * np.log10(np.abs(x))
 
 
+def covers(f, f1: float, f2: float) -> None:
+    """A sweep f that does not reach both f1 and f2 is an error."""
+    if f[0] > f1 * (1 + 1e-9) or f[-1] < f2 * (1 - 1e-9):
+        raise ValueError(f"the sweep {f[0]:g} to {f[-1]:g} Hz does not cover {f1:g} to {f2:g} Hz")
+
+
 def max_db(f, sjk, f1: float, f2: float) -> tuple[float, float]:
     """Worst (largest) abs(S) in dB over f1 <= f <= f2, and the frequency where it occurs.
 
@@ -79,8 +85,7 @@ def max_db(f, sjk, f1: float, f2: float) -> tuple[float, float]:
     """
     f = np.real(np.asarray(f)).astype(float)
     d_all = db(np.asarray(sjk))
-    if f[0] > f1 * (1 + 1e-9) or f[-1] < f2 * (1 - 1e-9):
-        raise ValueError(f"the sweep {f[0]:g} to {f[-1]:g} Hz does not cover {f1:g} to {f2:g} Hz")
+    covers(f, f1, f2)
     band = (f >= f1 * (1 - 1e-9)) & (f <= f2 * (1 + 1e-9))
     edges = np.array([f1, f2])
     fs = np.concatenate((f[band], edges))
@@ -96,8 +101,7 @@ def rise_through(f, sjk, level_db: float, f1: float, f2: float) -> float | None:
     ends is an error."""
     f = np.real(np.asarray(f)).astype(float)
     d = db(np.asarray(sjk))
-    if f[0] > f1 * (1 + 1e-9) or f[-1] < f2 * (1 - 1e-9):
-        raise ValueError(f"the sweep {f[0]:g} to {f[-1]:g} Hz does not cover {f1:g} to {f2:g} Hz")
+    covers(f, f1, f2)
     lf, lf1, lf2 = np.log(f), np.log(f1), np.log(f2)
     if np.interp(lf1, lf, d) >= level_db:
         return float(f1)

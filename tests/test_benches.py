@@ -118,14 +118,20 @@ def loop_current(r_loop):
     return i_t
 
 
-def test_esd_of_ideal_diodes(tmp_path):
-    """Equal diodes at the pad and P2, 0.5 ohm clamp: half the current each, V(VDD) = 0.5 V."""
-    r = si.run_bench("esd", si.ESD, tmp_path)
+def assert_half_amp_diodes(r):
+    """Two equal ideal diodes share each 1 A pulse (0.5 A each, Vd = (kT/q) ln(0.5 A / Is + 1)) and
+    the 0.5 ohm clamp sets V(VDD) = 0.5 V: the gates reach 0.5 V + Vd and -Vd."""
     assert r.returncode == 0, r.stderr
     vd = K_B * T / Q_E * math.log(0.5 / 1e-14 + 1)
     assert r.figures["vdd_peak_v"] == pytest.approx(0.5, abs=1e-3)
     assert r.figures["vg_max_v"] == pytest.approx(0.5 + vd, abs=2e-3)
     assert r.figures["vg_min_v"] == pytest.approx(-vd, abs=2e-3)
+
+
+def test_esd_of_ideal_diodes(tmp_path):
+    """Equal diodes at the pad and P2, 0.5 ohm clamp: half the current each, V(VDD) = 0.5 V."""
+    r = si.run_bench("esd", si.ESD, tmp_path)
+    assert_half_amp_diodes(r)
     assert r.figures["stage2_share_pct"] == pytest.approx(50, abs=0.3)
     for case in ("pos_padp", "pos_padn", "neg_padp", "neg_padn"):
         assert f"vg_{case}_v" in r.figures
@@ -144,11 +150,7 @@ def test_esd_of_the_tcoil_arrangement(tmp_path):
     """The T-coil variant's top: the whole pulse through coil 1, the terminations read at the coils'
     ends (ENDP, ENDN), not at the taps that the variant names P2."""
     r = si.run_bench("esd", si.ESD_TCOIL, tmp_path)
-    assert r.returncode == 0, r.stderr
-    vd = K_B * T / Q_E * math.log(0.5 / 1e-14 + 1)
-    assert r.figures["vdd_peak_v"] == pytest.approx(0.5, abs=1e-3)
-    assert r.figures["vg_max_v"] == pytest.approx(0.5 + vd, abs=2e-3)
-    assert r.figures["vg_min_v"] == pytest.approx(-vd, abs=2e-3)
+    assert_half_amp_diodes(r)
     assert r.figures["coil1_share_pct"] == pytest.approx(100, abs=0.1)
     assert "stage2_share_pct" not in r.figures
     i_t = loop_current(120)

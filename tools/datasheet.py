@@ -88,12 +88,6 @@ class Run:
         return f"signoff run {self.config}, commit {self.commit}; {what}"
 
 
-def splice(text, begin, end, lines):
-    """text with what stands between the markers begin and end (both kept) replaced by lines."""
-    a, b = text.index(begin), text.index(end) + len(end)
-    return text[:a] + "\n".join(lines) + text[b:]
-
-
 def save(fig, run, name, what):
     fig.text(0.01, 0.005, run.stamp(what), fontsize=6, color="0.35", ha="left", va="bottom")
     path = DOC / name
@@ -439,7 +433,7 @@ def main():
                 "pending).", ""]
     out += ["![imapi_core](imapi_core.png)", "",
             "*The drawn core, its size in the title (`make png` from the GDS of `make gds`).*", "", END]
-    SHEET.write_text(splice(text, BEGIN, END, out))
+    SHEET.write_text(results.splice(text, BEGIN, END, out))
     print(f"datasheet: {SHEET.relative_to(ROOT)} and its plots from {run.folder}")
 
 

@@ -78,6 +78,16 @@ def made_by(run, config="signoff/imapi.toml"):
             f"every locked corner, verdict {verdict}")
 
 
+def splice(text, begin, end, lines):
+    """text with what stands between the markers begin and end (both kept) replaced by lines."""
+    a, b = text.index(begin), text.index(end) + len(end)
+    return text[:a] + "\n".join(lines) + text[b:]
+
+
+def worst_of(row):
+    return f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "not measured"
+
+
 def commit_of(by):
     """The commit (and any '(with uncommitted changes)') that made_by names."""
     return re.search(r"at commit (\w+(?: \(with uncommitted changes\))?)", by).group(1)
@@ -131,7 +141,7 @@ def main():
             fail(f"the table's row '{row['Row']}' is in neither limits file")
         name = lim["name"] + (" (own row)" if lim["own"] else "")
         key = f"imapi:spec:{lim['name']}"
-        worst = f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "not measured"
+        worst = worst_of(row)
         state = state_of(row, key, lim.get("stretch"), pend)
         bench = lim["figure"].split(".")[0]
         net = "model" if bench in ("model", "eye") else core
@@ -143,7 +153,7 @@ def main():
         lim = tlim.get(row["Row"].replace("\\|", "|"))
         if lim is None:
             fail(f"the T-coil variant's row '{row['Row']}' is not in signoff/imapi_tcoil.toml")
-        worst = f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "not measured"
+        worst = worst_of(row)
         state = state_of(row, f"imapi_tcoil:spec:{lim['name']}", lim.get("stretch"), pend)
         out.append(f"| T-coil variant: {lim['name']} (own row) | {row['Limit']} {row['Unit']} | {worst} "
                    f"| {row['Where'] or '-'} | T-coil variant, schematic | {state} |")
@@ -172,8 +182,7 @@ def main():
         "signoff and copied here by tools/results.py; this note is written by the same script.\n\n"
         f"The pi: made by {by}.\n\nThe T-coil variant: made by {tby}.\n")
     for path, text in docs.items():
-        a, b = text.index(BEGIN), text.index(END) + len(END)
-        path.write_text(text[:a] + "\n".join(out) + text[b:])
+        path.write_text(splice(text, BEGIN, END, out))
     print(f"results: spec/ and {', '.join(str(p.relative_to(ROOT)) for p in docs)} updated from {run}")
 
 

@@ -199,7 +199,7 @@ def main():
             "*|S11| at PADP from 10 MHz to 40 GHz and the differential gain, π (black, extracted core) and "
             "T-coil (red, schematic) at tt (solid) and ss_hot (dashed); the rows' -10 dB to 12 GHz and "
             "8 GHz dotted.*", "", END]
-    SHEET.write_text(datasheet.splice(text, BEGIN, END, out))
+    SHEET.write_text(results.splice(text, BEGIN, END, out))
     print(f"tcoil: {SHEET.relative_to(ROOT)} (T-coil comparison) and {path.relative_to(ROOT)}")
 
 
