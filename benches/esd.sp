@@ -9,12 +9,13 @@ esd: a 1 A, 100 ns pulse into each pad, both polarities, imapi_top unpowered
 .param ap=1 an=0
 RVDD vdd 0 100meg
 RREF iref 0 100meg
+RPD  pd 0 100meg
 IPP  0 padp pwl(0 0 10n {ap} 110n {ap} 120n 0)
 IPN  0 padn pwl(0 0 10n {an} 110n {an} 120n 0)
 * the termination's resistance, read once at DC (below): 1 mA into PADP and out of PADN
 ITP  0 padp dc 0
 ITN  padn 0 dc 0
-XDUT padp padn outp outn iref vdd 0 imapi_top
+XDUT padp padn outp outn iref pd vdd 0 imapi_top
 CLP  outp 0 100f
 CLN  outn 0 100f
 

@@ -4,13 +4,16 @@ noise: output noise of imapi_top over its 100 MHz gain, 10 MHz to 14 GHz
 
 Vdd  vdd 0 {vdd}
 Iref vdd iref 100u
+* PD low: the lane's logic output, a source through 1 kohm (architecture, Bench conventions)
+VPD  pdi 0 dc 0
+RPD  pdi pd 1k
 VE1  e1 0 dc 0 ac 1
 RS1  e1 p1 50
 CC1  p1 padp 1u
 VE2  e2 0 dc 0 ac -1
 RS2  e2 p2 50
 CC2  p2 padn 1u
-XDUT padp padn outp outn iref vdd 0 imapi_top
+XDUT padp padn outp outn iref pd vdd 0 imapi_top
 CLP  outp 0 100f
 CLN  outn 0 100f
 

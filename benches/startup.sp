@@ -12,21 +12,29 @@ startup: imapi_top from zero: VDD and IREF ramp up in 10 us, every node from 0 V
 * dc values for the operating point, the ramps for the transient
 Vdd  vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Iref vdd iref dc 100u pwl(0 0 10u 100u)
+* PD low: the lane's logic output, a source through 1 kohm (architecture, Bench conventions)
+VPD  pdi 0 dc 0
+RPD  pdi pd 1k
 VE1  e1 0 dc 0
 RS1  e1 p1 50
 CC1  p1 padp 1u
 VE2  e2 0 dc 0
 RS2  e2 p2 50
 CC2  p2 padn 1u
-XDUT padp padn outp outn iref vdd 0 imapi_top
+XDUT padp padn outp outn iref pd vdd 0 imapi_top
 CLP  outp 0 100f
 CLN  outn 0 100f
 
-.save v(xdut.vcm) v(vdd) i(vdd) @n.xdut.xk.xmc.nsg13_lv_nmos[ids]
+* the operating point is found with VGB near its working value (0.69 to 0.81 V over the corners),
+* so that a gate bias stuck at zero current can't read as settled; the transient (uic) starts
+* every node from 0 V whatever the nodeset
+.nodeset v(xdut.vgb)=0.75
+
+.save v(xdut.vcm) v(xdut.vgb) v(vdd) i(vdd) @n.xdut.xk.xmc.nsg13_lv_nmos[ids]
 .control
 op
-write startup_op.raw v(xdut.vcm) i(vdd)
+write startup_op.raw v(xdut.vcm) v(xdut.vgb) i(vdd)
 tran 10n 2m 0 10n uic
-write startup.raw v(xdut.vcm) v(vdd) i(vdd) @n.xdut.xk.xmc.nsg13_lv_nmos[ids]
+write startup.raw v(xdut.vcm) v(xdut.vgb) v(vdd) i(vdd) @n.xdut.xk.xmc.nsg13_lv_nmos[ids]
 .endc
 .end

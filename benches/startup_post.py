@@ -1,4 +1,5 @@
-"""startup post: V(VCM) at 2 ms against the operating point, settling, supply current, rail clamp."""
+"""startup post: V(VCM) and V(VGB) at 2 ms against the operating point, their settling, the supply
+current and the rail clamp."""
 
 import os
 import sys
@@ -16,17 +17,19 @@ CLAMP = "i(@n.xdut.xk.xmc.nsg13_lv_nmos[ids])"
 
 def body() -> None:
     op = raw.read_plot(bench.path("startup_op.raw"))
-    vcm_op = float(np.real(op["xdut.vcm"])[0])
     idd_op = float(np.real(op["i(vdd)"])[0])
     p = raw.read_plot(bench.path("startup.raw"), "Transient")
-    t, v = p.scale, np.real(p["xdut.vcm"])
+    t = p.scale
     if t[-1] < T_STOP * (1 - 1e-9):
         raise raw.RawError(f"{p.path}: truncated: the transient ends at {t[-1]:.6g} s, before {T_STOP:g} s")
-    bench.emit("vcm_op_v", vcm_op)
-    with bench.figure("vcm_err_mv"):
-        bench.emit("vcm_err_mv", abs(float(v[-1]) - vcm_op) * 1e3)
-    with bench.figure("vcm_settle_ms"):
-        bench.emit("vcm_settle_ms", step.settling_time(t, v, vcm_op, TOL, float(t[0]), T_STOP) * 1e3)
+    for name, node in (("vcm", "xdut.vcm"), ("vgb", "xdut.vgb")):
+        v_op = float(np.real(op[node])[0])
+        v = np.real(p[node])
+        bench.emit(f"{name}_op_v", v_op)
+        with bench.figure(f"{name}_err_mv"):
+            bench.emit(f"{name}_err_mv", abs(float(v[-1]) - v_op) * 1e3)
+        with bench.figure(f"{name}_settle_ms"):
+            bench.emit(f"{name}_settle_ms", step.settling_time(t, v, v_op, TOL, float(t[0]), T_STOP) * 1e3)
     with bench.figure("idd_err_pct"):
         idd = float(np.real(p["i(vdd)"])[-1])
         bench.emit("idd_err_pct", (idd / idd_op - 1) * 100)

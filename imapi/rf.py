@@ -66,6 +66,18 @@ def s_matrix(runs: list[PortRun], names: list[str]) -> np.ndarray:
     return s
 
 
+def sdd11(e1, e2, v1, v2) -> np.ndarray:
+    """SDD11 of a port pair driven in antiphase (E2 = -E1) through equal references: the
+    incident common-mode wave is zero, so SDD11 = b_d / a_d = (2 (V1 - V2) - (E1 - E2)) / (E1 - E2),
+    whatever the device's symmetry. A drive that is not in antiphase is an error."""
+    e1, e2 = np.asarray(e1, dtype=complex), np.asarray(e2, dtype=complex)
+    v1, v2 = np.asarray(v1, dtype=complex), np.asarray(v2, dtype=complex)
+    ed = e1 - e2
+    if np.any(np.abs(ed) == 0) or np.max(np.abs(e1 + e2)) > 1e-9 * np.max(np.abs(ed)):
+        raise PortSwapError("SDD11 needs the two ports driven in antiphase (E2 = -E1)")
+    return (2 * (v1 - v2) - ed) / ed
+
+
 def db(x) -> np.ndarray:
     return 20 * np.log10(np.abs(x))
 

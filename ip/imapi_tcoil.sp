@@ -1,23 +1,4 @@
-* imapi_tcoil: the pad with a pad-stacked bridged T-coil under it (PAD TAP END VSS), lumped and
-* ideal: the T-coil variant's network (architecture, T-coil variant). Not drawn (the kit has no
-* inductor model). Coil 1 runs from the pad to the centre tap, coil 2 from the tap to the end; the
-* load C (both pi stages of the pad and the pair's coupling) sits on the tap and the 50 ohm
-* termination alone on the end.
-*
-* Each coil has imapi_padind's series-branch form, scaled with its inductance L so that its Q
-* stays 8 at 10 GHz: the eddy-current loop of the pad plate (LE = 0.2 L, RE = 16 ohm/nH x L,
-* coupled by KE = 0.3) and the skin branch RS || (R0 + L0) (RS = 6.797 ohm/nH x L, L0 = 0.2 L,
-* R0 = 1.6 ohm/nH x L; DC 1.30 ohm/nH x L). A branch of L reads 1.006 L and Q 8.1 at 10 GHz, as
-* imapi_padind's does (its 0.64 nH reads 0.644 nH).
-* The coils' mutual inductance couples the two main windings: K12 > 0 puts them series-aiding for a
-* current from the pad through the tap to the end (the dot on each coil's first node).
-*
-* Values (design notes, T-coil variant): the bridged T-coil equations for R_T = 50 ohm and
-* zeta = 1/sqrt(2) (flat magnitude) with C = 512 fF, the tap's whole capacitance at tt (both
-* stages and the pair behind its coupling 398 fF, wiring 113 fF), gave L1 = L2 = 0.48 nH,
-* k = 1/3 (M = 0.16 nH) and C_B = 64 fF; tuned then for the least S11 to 12 GHz over the five
-* corners with the pad branch and the end's wiring included, on the variant's top (sparam bench,
-* 10 MHz to 12 GHz): the worst went from -14.67 to -15.25 dB (ss_hot); neither L1 nor k fell.
+* imapi_tcoil: the pad and a stacked bridged T-coil (PAD TAP END VSS), lumped and ideal (design notes, T-coil variant)
 .subckt imapi_tcoil PAD TAP END VSS
 * pad branch, as in imapi_padind
 CP1 PAD p1 35f       ; pad plate to substrate (<= 40 fF)
@@ -42,6 +23,7 @@ KE2 L2 LE2 0.3       ; coupling of coil and plate
 RS2 a2 END 3.759     ; skin resistance
 L02 a2 b2 0.1106n    ; inner-conductor inductance
 R02 b2 END 0.8848    ; inner-conductor resistance
-* the coils' coupling: the equations' k = 1/3 (M = 0.16 nH), tuned to 0.321 (M = 0.184 nH)
+* the coils' coupling, series-aiding from the pad through the tap to the end (each coil's first
+* node carries its dot): the equations' k = 1/3 (M = 0.16 nH), tuned to 0.321 (M = 0.184 nH)
 K12 L1 L2 0.321
 .ends imapi_tcoil

@@ -30,6 +30,7 @@ CUBIC_INVERTED = case("standin_cubic_inverted.sp")  # the cubic with OUTP and OU
 VCM_20 = case("standin_vcm20.sp")                   # a 20 ohm VCM driver
 ESD = case("standin_esd.sp")                        # ideal diodes at pads and P2, a 0.5 ohm clamp
 ESD_TCOIL = case("standin_esd_tcoil.sp")            # the T-coil arrangement: diodes at the taps
+PD = case("standin_pd.sp")                          # levels that PD sets, through known RCs
 
 
 @dataclass

@@ -17,14 +17,14 @@ PORTS = {
     "imapi_padind": "PAD P2 VSS",
     "imapi_esd": "IO VDD VSS",
     "imapi_term": "INP INN VCM VSS",
-    "imapi_vcm": "VCM NBIAS VDD VSS",
-    "imapi_vgb": "VGB VDD VSS",
+    "imapi_vcm": "VCM NBIAS PD VDD VSS",
+    "imapi_vgb": "VGB PD VDD VSS",
     "imapi_amp": "INP INN OP ON GP GN VGB NBIAS VDD VSS",
     "imapi_sf": "OP ON OUTP OUTN NBIAS VDD VSS",
-    "imapi_bias": "IREF NBIAS VDD VSS",
+    "imapi_bias": "IREF NBIAS PD VDD VSS",
     "imapi_clamp": "VDD VSS",
     "imapi_core": "PADP PADN P2P P2N OP ON OUTP OUTN VCM VGB NBIAS VDD VSS",
-    "imapi_top": "PADP PADN OUTP OUTN IREF VDD VSS",
+    "imapi_top": "PADP PADN OUTP OUTN IREF PD VDD VSS",
 }
 NOT_TRANSISTORS = {"imapi_padind"}
 

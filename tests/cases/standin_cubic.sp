@@ -6,7 +6,7 @@
 *   hd3    x = 125 mV peak a side: HD3 = (A^2/4) / (1 - 3 A^2/4) with A = 0.125 V. P2 and OP
 *          see the linear network only (hd3_p2_dbc below -100 dBc). There is no transistor, so
 *          the post reports every listed device as not in the netlist.
-.subckt imapi_top PADP PADN OUTP OUTN IREF VDD VSS
+.subckt imapi_top PADP PADN OUTP OUTN IREF PD VDD VSS
 XLP PADP P2P VSS imapi_padind
 XLN PADN P2N VSS imapi_padind
 RTP P2P VCM 50                      ; the termination, 50 ohm a side

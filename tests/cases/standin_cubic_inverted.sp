@@ -6,7 +6,7 @@
 *   eyetr  the PAM4 levels at each P2 are x = +-0.25 and +-1/12 V: differential output levels
 *          +-0.468750 and +-0.165509 V, openings 303.241, 331.019 and 303.241 mV, ES = 0.353086,
 *          RLM = 0.940741; the same eye as without the exchange, reported as inverting.
-.subckt imapi_top PADP PADN OUTP OUTN IREF VDD VSS
+.subckt imapi_top PADP PADN OUTP OUTN IREF PD VDD VSS
 XLP PADP P2P VSS imapi_padind
 XLN PADN P2N VSS imapi_padind
 RTP P2P VCM 50                      ; the termination, 50 ohm a side

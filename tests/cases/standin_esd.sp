@@ -11,7 +11,7 @@
 *        (1 A - i_t) / 2, to the other, where each carries i_t / 2: i_t = (kT/q) ln(((1 - i_t) / 2 / Is + 1)
 *        / (i_t / 2 / Is + 1)) / 100 ohm, about 1.66 mA (iterm_peak_ma), and it moves the share and the gates by under 0.1 %
 *        and 0.1 mV. rterm_ohm is 50. With no gate network the post prints no igate_peak_ma.
-.subckt imapi_top PADP PADN OUTP OUTN IREF VDD VSS
+.subckt imapi_top PADP PADN OUTP OUTN IREF PD VDD VSS
 XLP PADP P2P VSS imapi_padind
 XLN PADN P2N VSS imapi_padind
 D1P PADP VDD dx                     ; the pad's diodes, P side

@@ -13,7 +13,7 @@
 *        i_t through them from the driven tap, where each diode carries (1 A - i_t) / 2, to the
 *        other, where each carries i_t / 2, is i_t = (kT/q) ln(((1 - i_t) / 2 / Is + 1) /
 *        (i_t / 2 / Is + 1)) / 120 ohm (iterm_peak_ma, V(END) - V(VCM) over 50 ohm).
-.subckt imapi_top PADP PADN OUTP OUTN IREF VDD VSS
+.subckt imapi_top PADP PADN OUTP OUTN IREF PD VDD VSS
 XLP PADP P2P ENDP VSS imapi_tcoil
 XLN PADN P2N ENDN VSS imapi_tcoil
 D1P P2P VDD dx                      ; stage 1 at the tap, P side

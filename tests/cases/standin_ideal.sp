@@ -15,7 +15,7 @@
 *   offset  vos in series with OUTP only: vos at the output, vos / gain at the input.
 *   power   rload across the supply, plus the bench's 100 uA reference from VDD into RIREF.
 *   eyetr   gain 1: the outputs carry the pads' eye, openings of 1/3 V, RLM 1, not inverting.
-.subckt imapi_top PADP PADN OUTP OUTN IREF VDD VSS
+.subckt imapi_top PADP PADN OUTP OUTN IREF PD VDD VSS
 XLP PADP P2P VSS imapi_padind
 XLN PADN P2N VSS imapi_padind
 RTP P2P VCM 50                      ; the termination, 50 ohm a side

@@ -5,7 +5,7 @@
 *   ac, hd3, noise  the differential output is -gain x (P2P - P2N): each post reports the output
 *                   polarity inverted and prints no gain_db, hd3_dbc or vn_in_mvrms.
 *   ac              P2 and OP keep their polarity: gain_p2_db is 0 dB.
-.subckt imapi_top PADP PADN OUTP OUTN IREF VDD VSS
+.subckt imapi_top PADP PADN OUTP OUTN IREF PD VDD VSS
 XLP PADP P2P VSS imapi_padind
 XLN PADN P2N VSS imapi_padind
 RTP P2P VCM 50                      ; the termination, 50 ohm a side

@@ -5,7 +5,7 @@
 * What each figure's known answer rests on:
 *   sparam  Z_in = 50 + 20 || (50 + 50) = 66.7 ohm at each pad: |S11| = -16.9 dB.
 *   vcmz    20 || 50 ohm at VCM with the pads on their 50 ohm sources, 20 ohm with them lifted.
-.subckt imapi_top PADP PADN OUTP OUTN IREF VDD VSS
+.subckt imapi_top PADP PADN OUTP OUTN IREF PD VDD VSS
 XLP PADP P2P VSS imapi_padind
 XLN PADN P2N VSS imapi_padind
 RTP P2P VCM 50                      ; the termination, 50 ohm a side

@@ -85,7 +85,7 @@ gates on P2, the VCM loop) with its figures; the third revision's changes are in
 The pair (36 um, 2.46 mA a side, gm/ID 6.5 at tt) puts about 60 fF on its gate, which P2 sees
 through the 1.5 pF coupling; with stage 2 (about 81 fF) and the termination, P2 carries about
 150 fF and the pad about 120 fF. The pi network (L = 0.50 nH net, from the specification's f_m
-formula at f_m = 15.4 GHz; the pad model's file gives the arithmetic) keeps its own bandwidth to
+formula at f_m = 15.4 GHz) keeps its own bandwidth to
 P2 near 23 GHz; S11 is worst near 0.5 to 0.7 GHz, where the VCM driver's impedance peaks, not at
 12 GHz. imapi_top adds estimated wire loads (20 fF on each P2, 10 fF on each drain and output)
 until the core is drawn.
@@ -252,8 +252,44 @@ The worst point sits at the 12 GHz band edge from x 1.2 up. With the node capaci
 extracted core at tt (the coil open, 2 GHz): 140 fF at the pad and 337 fF at P2, C_ESD = 477 fF,
 and L = 0.644 nH, the specification's formula gives f_m = (1/pi) sqrt(1/(L C_ESD) -
 1/(R^2 C_ESD^2)) = (1/pi) sqrt(3.26e21 - 1.76e21) = 12.3 GHz, just above the band edge
-(imapi_padind gives the arithmetic). The aim of -12 dB is missed by 0.8 dB: the P2 addition is
+(the next section gives the arithmetic). The aim of -12 dB is missed by 0.8 dB: the P2 addition is
 about 20 fF over the 90 fF the review allowed, and the pad's own 45.7 fF of wiring stays.
+
+### The pad model (imapi_padind)
+
+The pad and the inductor stacked under it are the project's lumped model, ideal R, L, C and K (the
+kit has no inductor model); it sits between the pad's stage 1 and P2's stage 2 and is not drawn.
+
+**Series branch** (PAD to P2): L_S with the eddy-current loop of the pad plate above the coil, then
+the skin branch R_S || (R_0 + L_0). L_eddy is a shorted secondary (LE, closed by RE) coupled to LS
+by KE, not a negative series inductor: a negative L would be a constant that only renames part of
+L_S (ngspice accepts one in AC and transient), while the eddy currents take inductance away and add
+loss as the frequency rises; the coupled loop does that and stays passive at every frequency and in
+the 1 A transients. Skin: at low frequency the current uses the whole conductor (R_0 + L_0 in
+parallel with R_S, DC resistance 0.83 ohm); at high frequency it is pushed into R_S. The branch's
+series impedance (ngspice AC of the branch alone):
+
+| f | R (ohm) | L (nH) | Q |
+|---|---|---|---|
+| 10 MHz | 0.83 | 0.724 | |
+| 1 GHz | 0.93 | 0.722 | 4.9 |
+| 5 GHz | 2.71 | 0.686 | 8.0 |
+| 10 GHz | 5.02 | 0.644 | 8.1 (the specification's Q = 8 at 10 GHz) |
+| 12 GHz | 5.68 | 0.633 | 8.4 |
+
+**C_B**, 8 fF across the series branch: the coil's turn-to-turn and pad-to-coil capacitance
+(self-resonance with L_S far above the band, 1/(2 pi sqrt(0.64 nH x 8 fF)) = 70 GHz). **Pad
+branch**: C_P1 (pad plate to substrate, 35 fF of the 40 fF allowed) in series with the substrate,
+R_P || C_P2: 35 fF at low frequency, 16 fF well above 1/(2 pi R_P C_P2) = 13 GHz.
+
+**Net L** from the specification's match-frequency formula, f_m = (1/pi) sqrt(1/(L C_ESD) -
+1/(R^2 C_ESD^2)) with R = 50 ohm, and the node capacitances of the extracted core at tt (coil open,
+2 GHz): 140 fF at the pad (stage 1, the pad branch, wiring) and 337 fF at P2 (stage 2, the
+termination, the pair behind its 2.3 pF coupling, wiring), C_ESD = 477 fF (456 fF at ff_cold to
+495 fF at ss_hot); L <= R^2 C_ESD = 1.19 nH. The net 0.644 nH at 10 GHz gives 1/(L C_ESD) =
+3.26e21 s^-2 and 1/(R^2 C_ESD^2) = 1.76e21 s^-2: f_m = 12.3 GHz, just above the 12 GHz band edge.
+It was chosen by the sweep of the whole series branch in the previous section (x 1.28 of the
+second revision's 0.50 nH).
 
 ### Gate coupling and clamps (review G3)
 

@@ -12,6 +12,7 @@ file is made at run time from a good one here.
 - `standin_vcm20.sp`: the ideal path with a 20 ohm VCM driver; `standins.VCM_20`, read by test_benches (sparam, vcmz).
 - `standin_esd.sp`: ideal diodes at each pad and P2, a 0.5 ohm rail clamp, the pair's gates; `standins.ESD`, read by test_benches and test_swapped_ports (esd).
 - `standin_esd_tcoil.sp`: the T-coil variant's arrangement: two pairs of ideal diodes at each centre tap, the terminations at the coils' ends behind 10 ohm; `standins.ESD_TCOIL`, read by test_benches (esd, test_esd_of_the_tcoil_arrangement).
+- `standin_pd.sp`: levels that PD sets (VCM, VGB, NBIAS, the outputs, the pair's gates), reached through known RCs, a 5 uA supply load with PD high, 50 ohm terminations and 400 ohm across them; `standins.PD`, read by test_pd (pd, wake).
 - `pam4_sources_matched.sp`: deck, the generated PAM4 sources into 50 ohm sources and a matched 100 ohm; test_eye, test_sources_in_ngspice.
 - `imapi_standin.va`: Verilog-A stand-in of the fitted model, 50 ohm pads, gain and tanh; test_eye, test_eye_command_bench.
 - `imapi_standin_ss_cold.mod`: the stand-in's fitted card at ss_cold (gain 0.9, vsat 0.8); test_eye, test_eye_command_bench.
