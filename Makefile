@@ -19,7 +19,8 @@
 #   make crossings                  outside CI: the benches at the crossings of the ranges that are no
 #                                   locked corner, and hd3 at 1.0 Vppd (hd3_1v) at tt and ss_cold
 #                                   (tools/crossings.py writes the configuration under build/crossings),
-#                                   and hd3 at five amplitudes at every locked corner (hd3_amp, the datasheet's plot)
+#                                   hd3 at five amplitudes at every locked corner (hd3_amp, the datasheet's plot),
+#                                   and the power-down current and wake-up at fast and hot (ff, 85 C, 1.32 V)
 #   make datasheet [RUN=build/signoff/imapi] [TCOIL_RUN=build/signoff/imapi_tcoil]  spec/, the README's and
 #                                   the datasheet's results table (tools/results.py), doc/datasheet.md's plots
 #                                   and tables (tools/datasheet.py) and its T-coil comparison (tools/tcoil.py)
@@ -108,9 +109,13 @@ XCONFIG := build/crossings/crossings.toml
 # hd3_amp: HD3 against V_a = 2 ea, 0.1 to 1.0 Vppd, for the datasheet's plot
 AMPS    := 0.05,0.125,0.25,0.375,0.5
 AMPRUNS := build/crossings/runs_amp
+# the power-down current at fast and hot (ff, 85 C, 1.32 V; design review H5), for the datasheet
+PDRUNS  := build/crossings/runs_pd
 crossings: venv extract model-osdi
 	$(PYTHON) tools/crossings.py --out build/crossings
-	signoff sim $(XCONFIG) ac hd3 sparam noise offset vcmz vcmstep hd3_1v --corner ff_hot_lowv,ff_cold_wcs --out build/crossings/runs
+	signoff sim $(XCONFIG) ac hd3 sparam noise offset vcmz vcmstep hd3_1v pd wake --corner ff_hot_lowv,ff_cold_wcs --out build/crossings/runs
+	signoff sim $(XCONFIG) pd wake --corner ff_hot --out $(PDRUNS)
+	echo "$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' (with uncommitted changes)')" > $(PDRUNS)/commit
 	signoff sim $(XCONFIG) hd3_1v --corner tt,ss_cold --out build/crossings/runs_1v
 	signoff sim $(XCONFIG) hd3_1v --corner tt,ss_cold --schematic --out build/crossings/runs_1v_schematic
 	signoff sim $(XCONFIG) hd3_amp --corner $(CORNERS) --at ea=$(AMPS) --out $(AMPRUNS)

@@ -24,7 +24,8 @@ XDUT padp padn outp outn iref pd vdd 0 imapi_top
 CLP  outp 0 100f
 CLN  outn 0 100f
 
-.save v(vdd) i(vdd) v(pd) v(e1) v(e2) v(p1) v(p2) v(padp) v(padn) v(xdut.vcm) v(xdut.vgb) v(xdut.nbias)
+.save v(vdd) i(vdd) v(pd) v(e1) v(e2) v(p1) v(p2) v(padp) v(padn) v(outp) v(outn) v(xdut.vcm) v(xdut.vgb)
+.save v(xdut.nbias)
 .control
 * 1. the driver's level: the operating point with PD low
 op
@@ -34,7 +35,7 @@ let vpd_hi = v(vdd)
 alter VPD dc = $&vpd_hi
 alter Iref dc = 0
 op
-write pd_off.raw v(vdd) v(pd) v(xdut.vcm) v(xdut.vgb) v(xdut.nbias) i(vdd)
+write pd_off.raw v(vdd) v(pd) v(xdut.vcm) v(xdut.vgb) v(xdut.nbias) v(outp) v(outn) i(vdd)
 * 3. the supply current, from that operating point, over 200 ns
 tran 0.5n 200n 0 0.5n
 write pd_tran.raw v(vdd) i(vdd)

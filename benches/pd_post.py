@@ -37,6 +37,7 @@ def body() -> None:
     bench.emit("keeper_offset_mv", (vcm_keep - vcm_drv) * 1e3)
     bench.emit("vgb_pd_mv", level(off, "xdut.vgb") * 1e3)
     bench.emit("nbias_pd_mv", level(off, "xdut.nbias") * 1e3)
+    bench.emit("vout_pd_v", (level(off, "outp") + level(off, "outn")) / 2)
     tr = raw.read_plot(bench.path("pd_tran.raw"), "Transient")
     t = tr.scale
     if t[-1] < T_AVG[1] * (1 - 1e-9):

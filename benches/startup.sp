@@ -5,8 +5,10 @@ startup: imapi_top from zero: VDD and IREF ramp up in 10 us, every node from 0 V
 * abstol 0.1 nA (default 1 pA), as in the other transients of imapi_top. Trapezoidal
 * integration: with gear the step collapses to under 1 ps at ss_cold once VDD passes 0.97 V,
 * while the VCM follower XM1 (RF card, non-quasi-static) is still off with VCM near 0.1 V, and
-* the run does not end; with trap it runs in about 4 minutes a corner and V(VCM) meets the
-* operating point to microvolts.
+* the run does not end; with trap V(VCM) and V(VGB) meet the operating point to microvolts.
+* Step ceiling 100 ns (a hundred steps on the ramp; the settling takes up to 1.2 ms): about 20 s
+* a corner, where a 10 ns ceiling took 3.5 minutes and gave the same figures (errors within
+* 0.01 uV, settling times within 0.01 %, the clamp's peak within 0.4 %; five corners).
 .options abstol=1e-10 method=trap
 
 * dc values for the operating point, the ramps for the transient
@@ -34,7 +36,7 @@ CLN  outn 0 100f
 .control
 op
 write startup_op.raw v(xdut.vcm) v(xdut.vgb) i(vdd)
-tran 10n 2m 0 10n uic
+tran 10n 2m 0 100n uic
 write startup.raw v(xdut.vcm) v(xdut.vgb) v(vdd) i(vdd) @n.xdut.xk.xmc.nsg13_lv_nmos[ids]
 .endc
 .end

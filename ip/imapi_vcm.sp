@@ -36,9 +36,9 @@ XOX  x PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; PD: the shunt's gate to
 * its source, its drain on an NMOS diode as XM1's sits on x; its own current source, a long PMOS
 * with its gate on VSS, stays on in power-down. It sources only its current and sinks through the
 * follower's 1/gm (about 30 kohm), against leakage of well under 0.1 uA at VCM.
-XRK1 VDD vk VSS rhigh w=0.5u l=660u b=0                ; about 1.95 Mohm: with XRK2 0.5 to 0.8 uA from VDD
+XRK1 VDD vk VSS rhigh w=0.5u l=660u b=0                ; about 1.95 Mohm: with XRK2 0.3 to 0.7 uA from VDD
 XRK2 vk VSS VSS rhigh w=0.5u l=100u b=0                ; about 0.3 Mohm: the driver's ratio
-XKS  VCM VSS VDD VDD sg13_lv_pmos w=0.5u l=5.9u ng=1   ; the keeper's source: 1.3 to 3.6 uA over the corners
+XKS  VCM VSS VDD VDD sg13_lv_pmos w=0.5u l=5.9u ng=1   ; the keeper's source: 1.3 to 3.9 uA over the corners
 XKF  kd vk VCM VCM sg13_lv_pmos w=0.26u l=0.13u ng=1   ; follower: 2 uA at XM1's 7.8 uA/um
 XKD  kd kd VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1     ; its drain a V_GS above VSS, as XM1's is on x
 .ends imapi_vcm

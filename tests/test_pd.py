@@ -16,6 +16,7 @@ def test_pd_figures(tmp_path):
     assert r.figures["keeper_offset_mv"] == pytest.approx(20.0, abs=1e-3)
     assert r.figures["pd_current_ua"] == pytest.approx(5.0, rel=1e-4)
     assert abs(r.figures["vgb_pd_mv"]) < 1e-3
+    assert r.figures["vout_pd_v"] == pytest.approx(0.95, abs=1e-6)
     # 100 || 400 ohm against 100 ohm, flat: the 1 uF and 1 pH move it by under 0.01 dB
     assert r.figures["pd_sdd11_max_db"] == pytest.approx(20 * math.log10(1 / 9), abs=0.01)
     # pad P alone: 50 ohm to VCM (1 kohm to ground), 400 ohm and 50 ohm to P2N, P2N on its source

@@ -33,6 +33,16 @@ temp = -40
 res = "wcs"
 cap = "wcs"
 hbt = "wcs"
+
+# fast and hot at the highest supply: the most leakage in power-down (design review H5)
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.32
+temp = 85
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
 '''
 
 

@@ -5,10 +5,11 @@
 *
 * What each figure's known answer rests on:
 *   pd    VCM is 0.70 V with PD low and 0.72 V with PD high: keeper_offset_mv is +20. In
-*         power-down the supply carries GPD's 5 uA alone (pd_current_ua 5) and VGB and NBIAS are
-*         at 0 V. Each termination is 50 ohm to VCM and RX 400 ohm joins P2P and P2N: in antiphase
-*         Z_d = 100 || 400 = 80 ohm, SDD11 = (80 - 100) / (80 + 100) = -1/9, -19.08 dB at every
-*         frequency. S11 of pad P, the other on its 50 ohm source, VCM behind 1 kohm: 122.6 ohm, -7.52 dB.
+*         power-down the supply carries GPD's 5 uA alone (pd_current_ua 5), VGB and NBIAS are
+*         at 0 V and the outputs at 0.95 V. Each termination is 50 ohm to VCM and RX 400 ohm
+*         joins P2P and P2N: in antiphase Z_d = 100 || 400 = 80 ohm, SDD11 = (80 - 100) /
+*         (80 + 100) = -1/9, -19.08 dB at every frequency. S11 of pad P, the other pad on its
+*         50 ohm source and VCM behind 1 kohm: 122.6 ohm, -7.52 dB.
 *   wake  from PD's falling edge: VGB rises to 0.7 V with tau 1 us, within 10 mV after
 *         ln(70) us = 4.248 us; VCM falls from 0.72 to 0.70 V with tau 2 us, within 10 mV after
 *         2 ln(2) us = 1.386 us; the outputs fall from 0.95 to 0.55 V with tau = 1 kohm x cout,

@@ -6,7 +6,9 @@ pad sits behind a two-stage π ESD network around a pad-stacked inductor; a 50 �
 driven common-mode node follows, then a source-degenerated differential pair (its gates coupled
 from P2 through 2.3 pF, biased from their own node VGB through 1 MΩ, with hv secondary clamps)
 and two source followers, AC-coupled at their gates, that drive the next stage (100 fF each).
-Every block is transistors on the kit (the pad and inductor model aside), hand-written SPICE in
+A PD pin (active high) powers the bias, the gate bias and the VCM driver down to a few µA; the
+terminations stay and a keeper holds VCM, so the pads keep their differential match and the IP
+wakes in under 20 µs (datasheet, Modes). Every block is transistors on the kit (the pad and inductor model aside), hand-written SPICE in
 `ip/`, one block a file, each device with the reason for its size. A T-coil variant of the same
 input (`ip/imapi_top_tcoil.sp`: a bridged T-coil under each pad, both π stages and the pair's
 coupling on its centre tap, the termination at its end), not drawn, is signed off on its own rows
@@ -16,15 +18,16 @@ for comparison (datasheet, T-coil variant).
       pad model (not drawn)                drawn core                           pad model (not drawn)
  PADP ─┬─[C_P branch, L_S+L_eddy, skin, C_B]─┬─ P2P ─┬─ 50 Ω ─ VCM ─ 50 Ω ─┬─ P2N ─┬─[same]─┬─ PADN
      [esd]                                 [esd]     │          │            │     [esd]    [esd]
-                                                     │   [VCM driver: SSF, 12 pF]
+                                                     │   [VCM driver: SSF, 12 pF; keeper]
                                  2.3 pF + hv clamps ─┤                       ├─ 2.3 pF + hv clamps
                               VGB ─ 1 MΩ ─ gate      └─► degenerated pair ◄──┘   gate ─ 1 MΩ ─ VGB
                                                     rppd loads to VDD  (OP, ON)
                                                   cmim ┤              ├ cmim   gates biased at VDD
                                                   [follower]      [follower]   through large resistors
                                                      OUTP ─┤100 fF  OUTN ─┤100 fF
- VGB ◄─ replica of two pair fingers ◄─ beta multiplier on rppd
+ VGB ◄─ replica of two pair fingers ◄─ beta multiplier on rppd, start-up kick
  IREF ─► bias mirror ─► NBIAS (follower sinks, VCM driver)
+ PD ─► bias, gate bias and VCM driver off; terminations kept, VCM held by the keeper (a few µA)
  VDD ─[RC-triggered rail clamp]─ VSS     [esd] = sg13_hv NMOS (G=S=B=VSS) ∥ sg13_hv PMOS (G=S=B=VDD)
 ```
 
@@ -107,7 +110,7 @@ drawn core's DRC, LVS and extraction. The datasheet is `doc/datasheet.md`.
 | `make extract` | Magic's extraction of the core with each device's fingers merged: the netlist `signoff/imapi.toml` simulates |
 | `make layout` | the GDS, then `signoff run signoff/imapi_core.toml`: DRC, LVS, extraction and the core bench |
 | `make png` | doc/imapi_core.png from the GDS |
-| `make crossings` | outside CI: the benches at the crossings of the ranges that are no locked corner, HD3 at 1.0 Vppd, and HD3 at five amplitudes at every locked corner (the datasheet's plot) |
+| `make crossings` | outside CI: the benches at the crossings of the ranges that are no locked corner, HD3 at 1.0 Vppd, HD3 at five amplitudes at every locked corner (the datasheet's plot), and the power-down current and wake-up at fast and hot (ff, 85 °C, 1.32 V) |
 | `make model-osdi` | model/imapi.va compiled by OpenVAF: build/model/imapi.osdi |
 | `make model` | the model bench at the five corners: the Verilog-A model fitted to the extracted top, each corner's fit to model/imapi_<corner>.mod |
 | `make eye` | the PAM4 eye: eyetr on the transistors (extracted core, tt) and eye on the fitted model at every corner |

@@ -6,8 +6,9 @@ a pad-stacked inductor; a 50 Ω termination to a driven common-mode node (VCM) f
 source-degenerated differential pair and two AC-coupled source followers that drive the next stage.
 Every binding row of the specification holds at the five locked corners on the extracted core:
 gain +0.43 to +2.01 dB at 100 MHz, bandwidth 8.18 GHz or more, HD3 -42.0 dBc or better at
-500 mVppd, S11 -11.2 dB or better to 12 GHz, 17.7 mW at tt (results below).
-It has no logic and no trim.
+500 mVppd, S11 -11.2 dB or better to 12 GHz, 17.7 mW at tt (results below). A PD pin powers it
+down to a few µA with the pads still matched differentially and VCM kept, and wakes it in under
+20 µs (Modes). It has no trim.
 
 Every figure below names its netlist and its run. "Extracted core" is imapi_top with the drawn
 core from its layout (capacitance extraction, fingers merged; `make extract`) and the blocks that
@@ -16,13 +17,14 @@ is all of it as schematics; "model" is the Verilog-A model.
 
 ## Pins
 
-The cell is `imapi_top` (ip/imapi_top.sp): `.subckt imapi_top PADP PADN OUTP OUTN IREF VDD VSS`.
+The cell is `imapi_top` (ip/imapi_top.sp): `.subckt imapi_top PADP PADN OUTP OUTN IREF PD VDD VSS`.
 
 | pin | direction | what | level |
 |---|---|---|---|
 | PADP, PADN | input, analog | the pads: 50 Ω each to VCM on chip, each behind its π ESD network and pad inductor | DC at VCM, 0.72 to 0.82 V over the corners (table below; 0.13 VDD + a PMOS V_SG); AC-couple the source (the benches use 1 µF and a 50 Ω source); 1.0 Vpp differential across a matched 100 Ω at most for the rows below |
 | OUTP, OUTN | output, analog | source-follower outputs, non-inverting (OUTP follows PADP) | DC 0.38 to 0.67 V over the corners (table below); each is specified into 100 fF to VSS, the next stage's input |
-| IREF | input, current | bias reference | 100 µA sunk from VDD into IREF (the benches: an ideal 100 µA source from VDD); the pin sits near one NMOS V_GS |
+| IREF | input, current | bias reference | 100 µA sunk from VDD into IREF (the benches: an ideal 100 µA source from VDD); the pin sits near one NMOS V_GS; in power-down its current, if its source is still on, goes to VSS |
+| PD | input, CMOS | power-down, active high, from the lane's control logic (no pad, no ESD) | VDD-level: low for every row above, high for power-down (Modes); about 16 fF of gates (an .ac of the pin, schematic, 15.5 to 16.2 fF at tt, ss_cold, ff_cold); the benches drive it as a logic output, a source through 1 kΩ |
 | VDD | supply | 1.08 to 1.32 V; the RC-triggered rail clamp is on it | |
 | VSS | ground | the ESD current's return | 0 V |
 
@@ -96,10 +98,10 @@ The T-coil variant's rows (the project's own, at the specification's limits) are
 
 <!-- end of results -->
 
-A row marked pending stands in `signoff/pending` with its best figure and its reason. The gain
-row misses at every corner on the extracted core (-2.03 to -0.50 dB against 0 to 3 dB; four
-attempts in the design failures); the model and eye rows wait for the Verilog-A model and the eye
-benches.
+A row marked pending stands in `signoff/pending` with its best figure and its reason: the two
+stretch rows, group-delay ripple and the model's RLM, are printed and gate nothing. The rows
+pd_current, pd_sdd11, wake_up and keeper_offset are the project's own, in power-down (Modes);
+every row of the specification is judged with PD low.
 
 ## Plots and figures per corner
 
@@ -170,8 +172,8 @@ The ESD event at each corner (esd bench, all four cases; the gates and P2 as the
 ## ESD
 
 The ESD rows are a circuit estimate, not an HBM rating: a 1 A pulse, 100 ns long with 10 ns
-rise, into either pad in both polarities, the part unpowered with VSS grounded and VDD and IREF
-floating, on the transistors. The rows bound the input pair's gates (at most +3.0 V, at least
+rise, into either pad in both polarities, the part unpowered with VSS grounded and VDD, IREF and PD
+on 100 MΩ, on the transistors. The rows bound the input pair's gates (at most +3.0 V, at least
 -2.0 V to VSS). Every device that carries pulse current runs on a card with its junction series
 resistance: the π stages and the gate clamps on the kit's hv cards, the rail clamp on the lv RF
 card (rfmode = 1).
@@ -203,12 +205,56 @@ of the core, ESD width rule).
 
 ## Start-up
 
-From zero, VDD and IREF ramping up in 10 µs, VCM charges the two 1 µF coupling capacitors of the
-benches through the VCM driver and settles within 10 mV of its operating point in 0.74 ms
-(ff_cold) to 1.15 ms (ss_cold) (the startup bench; figures per corner above). The time scales
-with the coupling capacitors: with smaller ones in a module it is shorter in proportion. The beta
-multiplier of the gate bias has a start-up circuit; the locked startup row checks V(VCM) at 2 ms.
-The pair's gates settle with their 1 MΩ and 2.5 pF, 2.5 µs.
+From zero, VDD and IREF ramping up in 10 µs with PD low, VCM charges the two 1 µF coupling
+capacitors of the benches through the VCM driver and settles within 10 mV of its operating point
+in 0.74 ms (ff_cold) to 1.15 ms (ss_cold) (the startup bench; figures per corner above). The time
+scales with the coupling capacitors: with smaller ones in a module it is shorter in proportion.
+The beta multiplier of the gate bias, the IP's self-biased block, has a start-up kick; V(VGB)
+settles within 10 mV in about 8 µs, while VDD still ramps. The locked rows check V(VCM)
+(startup) and V(VGB) (startup_vgb) at 2 ms, each against an operating point found with VGB near
+its working value, so that a gate bias stuck at zero current cannot pass. The pair's gates
+settle with their 1 MΩ and 2.5 pF, 2.5 µs.
+
+## Modes
+
+PD selects the mode. Low, the IP runs as every row above states. High, it is powered down:
+
+- the bias pulls NBIAS to VSS, so the followers' sinks and the VCM driver's sinks are off;
+  IREF's current, if its source is still on, goes to VSS and turns nothing on;
+- the gate bias stops its beta multiplier and pulls VGB to VSS, so the pair is off; its start-up
+  kick is held off meanwhile, and restarts the loop when PD falls;
+- the VCM driver's divider opens at its foot, its PMOS source and its shunt are off, and no node
+  of it floats;
+- a keeper (a copy of the driver's 0.13 VDD divider into a narrow PMOS follower at the driver's
+  length and current density, with a source of its own, at most 4.6 µA in all) stays on in both
+  modes and holds VCM near the driver's level, so the link's coupling capacitors stay charged;
+- the terminations stay: the pads keep their differential match (SDD11 below) and the π devices
+  stay reverse-biased at the keeper's level.
+
+The followers' gates stay at VDD through their rhigh, so in power-down the outputs rise to VDD
+less a threshold with their sinks off (table below): the next stage must tolerate that level.
+Single-ended S11 in power-down is printed, not judged: below about 1 GHz the keeper, a few µA
+behind some 30 kΩ, sets VCM, and a pad driven alone sees its 50 Ω termination into a VCM that
+follows. The wake-up is timed from PD's falling edge with VDD up, starting from the power-down
+operating point, until V(VGB), V(VCM) and the outputs' common mode are each within 10 mV of
+their operating points: the pair's gates (1 MΩ, 2.5 pF) and the followers' coupling (880 kΩ,
+1.66 pF) set it. VGB itself is back in under half a microsecond.
+
+PD held high through a supply ramp and released within the keeper's charging time of the link's
+coupling capacitors (tens of milliseconds with the benches' 2 µF in common mode) is a start-up,
+not a wake-up: VCM then starts from wherever the keeper has brought the link, and the driver
+charges it as in the start-up above (0.74 to 1.15 ms).
+
+With IREF absent and PD low (a fault condition, not a mode; scratch operating points of the
+schematic at the five corners, design notes, Power-down): every sink is off; the pair stays on
+from VGB, which needs no IREF, and the supply carries 5.8 to 10.6 mA; the outputs sit at VDD
+less a threshold (0.81 to 1.07 V) and pass no signal; VCM falls to 0.25 to 0.38 V, and the pads
+with it.
+
+The Verilog-A model (Model) models the default mode, PD low, only; power-down is not modelled.
+
+<!-- modes: generated by tools/datasheet.py from a sign-off run; do not edit by hand -->
+<!-- end of modes -->
 
 ## S-parameters (Touchstone)
 
@@ -310,7 +356,8 @@ to 30 GHz and can give it twice the coil area and about 1.5 ps more delay ripple
 ## Model
 
 A Verilog-A model of the whole input (`model/imapi.va`, OpenVAF, continuous time only) stands in
-for the transistors in a lane's system simulation: 50 Ω terminations from each pad to an internal
+for the transistors in a lane's system simulation, in the default mode (PD low; power-down is
+not modelled): 50 Ω terminations from each pad to an internal
 common-mode node, gain, three real poles (the last one slew-limited, as the followers are on the
 falling edge) and the followers' coupling corner from `ddt` on internal nodes, and a tanh
 compression fitted to the extracted transistors up to 1.0 Vppd. Its bandwidth is within 0.99 %

@@ -448,6 +448,115 @@ variant's s11_padp row catches it.
 
 The comparison of the two networks, from one sign-off commit, is in the datasheet (T-coil variant).
 
+## The bias mirror (imapi_bias)
+
+100 uA from VDD into IREF sets NBIAS through one bias unit, sg13_lv_nmos w = 2 um, l = 0.26 um,
+diode-connected: NBIAS is 0.64 V at tt, 0.71 V at ss_cold, 0.70 V at ss_hot, 0.60 V at ff_cold.
+Every NMOS sink of the IP (the followers' sinks through their local three-unit diode, the VCM
+driver's XNX and XNPB) is k such fingers. L = 0.26 um: the follower sinks hang on the 100 fF
+outputs, and a sink's overlap and drain junction (about 0.7 fF per um of width, whatever L) must
+stay near 17 fF at 1.2 mA; at L = 0.5 um the same current would take 2.5 times the width;
+0.26 um is twice the minimum, for matching and DIBL. A unit carries 93.8 to 96.7 uA at
+V_DS = 0.5 V, where the IP's sinks sit; at 0.3 V it is at its knee and carries 84 to 88 uA
+(design review H3, which corrected the block's old comment that a unit works from 0.3 V). In
+power-down XOB (4 um) pulls NBIAS to VSS; IREF's current, if its source is still on, goes
+through the 50 ohm link and XOB to VSS, NBIAS about 20 mV, and every sink is off.
+
+## Power-down (fourth revision)
+
+PD is a VDD-level CMOS input, active high (architecture, Power-down). It reaches three blocks;
+the core is untouched, so its drawing and extraction stand. The gate bias and the VCM driver
+each make their own pdb with a minimum inverter. PD's load is about 16 fF of gates (a scratch
+.ac of the pin on the schematic: 15.5 to 16.2 fF at tt, ss_cold and ff_cold).
+
+**Bias.** XOB, above.
+
+**Gate bias (imapi_vgb).** XOP pulls pb to VDD (the mirrors XQP1, XQP2 and the replica's feed
+XQP4 off), XON pulls nq to VSS (XQN1, XQN2 off), XOV pulls VGB to VSS (the pair off; its gates
+follow through their 1 Mohm). The kick must neither fight these nor fail to restart the loop:
+XOS holds st at VSS in power-down, so XSU is off while XOP and XON hold the zero-current state,
+and the pull-up XSP (0.5 x 40 um, gate on VSS) reaches st through a small PMOS XSE whose gate is
+PD. When PD falls, XSP and XSE lift st in tens of ns, XSU pulls pb down into nq and the loop
+runs; once VGB is up XSN pulls st down again. VGB is back within 10 mV 0.10 to 0.42 us after
+PD's edge (wake bench). A first cut put XSP's own gate on PD; its 20 um2 of gate coupled PD up
+with VDD in the unpowered esd bench (PD on 100 Mohm) and took the IP into power-down mid-pulse
+(design failures).
+
+**VCM driver (imapi_vcm).** The divider opens at its foot: XOD (20 um, about 30 ohm on, under
+1 % of XRV's 4 kohm, its spread under 0.1 mV of VCM) sits between XRV and VSS, so vg rises to
+VDD and XM1 is off. XOG pulls XP3's gate line pg to VDD, XOX pulls x (the shunt's gate) to VSS;
+NBIAS at VSS turns XNX and XNPB off. No node floats (review H1): vg at VDD through XRU, pg at
+VDD, x and the divider's foot defined, VCM held by the keeper.
+
+**The keeper (review H1).** The driver's level is vg + V_SG(XM1), 0.13 VDD plus a PMOS V_SG at
+7.8 uA/um (0.75 mA in 96 um), 0.716 V at ff_cold to 0.816 V at ss_cold. The keeper copies that:
+the same 0.13 VDD ratio from two rhigh (XRK1 660 um, XRK2 100 um at 0.5 um wide, 0.30 to
+0.67 uA over the corners), into a PMOS follower XKF at XM1's length (0.13 um)
+and about its density (w = 0.26 um at about 2 uA), n-well on its source (VCM), its drain on an
+NMOS diode XKD so that it sits near a V_GS above VSS as XM1's drain sits on x (with its drain
+on VSS the follower reads about 19 mV lower: its V_SD is then 0.4 V larger and DIBL lowers its
+threshold). Its current source XKS is a long PMOS (0.5 x 5.9 um) with its gate on VSS, always on.
+
+How the source was chosen (scratch operating-point decks on the files of commit 82dddee with
+the new blocks uncommitted, five corners, followers beside the driver on nodes of their own):
+with an ideal current the follower tracks the driver within 22 mV over the five corners
+(2 uA: -8.8, -0.8, -0.9, -1.1 and -22.4 mV, drain on VSS), and its level moves by about 90 mV
+for each factor of e in current. No current without a reference is constant. Candidates over
+the corners: the long PMOS with its gate on VSS 0.85 to 2.45 uA (slow and hot lowest, fast and
+cold highest); an rhigh from VDD to VCM 0.81 to 2.59 uA (it carries VDD - VCM, smallest at
+ss_cold); a PMOS mirror of (VDD - V_SG)/R_rhigh 1.29 to 3.19 uA (rhigh's +-25 % on top). Their
+offsets spread 53 to 65 mV; a small beta multiplier would give PTAT/R, 1.9 times over the
+temperature range, no better, and a start-up of its own. The long PMOS is the simplest and
+carries no resistor corner (ss_hot and ss_hot_bcs read alike). At 6.8 um it gave -28 to
++42 mV (centre +7 mV, 12 mV inside the -40 mV limit at ss_hot); at 5.9 um (+15 % current)
+-18 to +55 mV, centred at the window's +20 mV.
+
+Why the window is -40 to +80 mV (architecture, Power-down): on wake-up the driver takes VCM from
+the keeper's level through the link's 2 uF of common-mode capacitance behind 25 + 25 ohm (the
+benches' sources and the terminations). Above the driver's level the driver sinks through its
+6.4 ohm, and V(VCM) starts 6.4/56.4 of the offset away, 6 mV at +55 mV, decaying in 113 us;
+below it the driver sources only up to its shunt current (0.65 to 1.15 mA), which -40 mV
+(0.7 mA) would reach.
+
+**Supply current in power-down.** What stays on is the keeper, its source 1.34 to 3.94 uA and its
+divider 0.30 to 0.67 uA (4.55 uA at most, ff_cold, against the 5 uA budget), and leakage, 0.003
+(ss_cold) to 1.33 uA (ss_hot_bcs) (a scratch operating point of the schematic, five corners, at
+this revision's circuit): 1.90 uA at ss_cold to 4.67 uA at ff_cold in all (pd bench). In normal operation
+the keeper and the switches add about 4 uW (power 17.687 against 17.684 mW at tt).
+
+**Wake-up (review H2).** From PD's falling edge, IREF's source on throughout (its current went
+to VSS in power-down): NBIAS returns in tens of ns, the loop of the gate bias restarts and VGB
+settles within half a microsecond; V(VCM) moves by the keeper's offset through the driver's
+6.4 ohm in tens of ns. What takes time is the pair's gates, which follow VGB through their
+1 Mohm and 2.5 pF, and the outputs' common mode, which the pair's drains pass on through the
+followers' coupling (880 kohm, 1.66 pF): 7.4 us at ss_hot_bcs to 19.3 us at ss_cold (the
+review's estimate 14 us at tt and 21 us at ss_cold; 12.4 us at tt here), under the 30 us row.
+The gates reach 5 mV 0.4 to 1.2 us after the outputs' common mode reaches 10 mV.
+
+**The kick and the start-up row.** With XSU left out (the planted fault vgb_no_kick) the
+10 us ramp from zero still starts the loop: pb starts at 0 V with every node, so the PMOS
+mirrors conduct while VDD rises, and VGB is within 10 mV of its operating point 8.4 us into the
+ramp, as with the kick (startup bench on the patched copy; the fault's run in the sign-off run).
+The loop's zero-current state is a true one only from power-down (pb held at VDD, nq at VSS):
+there, without the kick, the loop restarts from leakage after 8.5 us at tt, 41 us at ff_cold and
+not within 50 us at ss_cold (wake bench on the patched copy), so the same patch planted against
+wake_up is caught. The startup_vgb row's operating point is found with `.nodeset v(xdut.vgb) =
+0.75` (the working values are 0.69 to 0.81 V), so a loop stuck at zero current cannot read as
+settled; in the sign-off run VGB meets it to under 10 uV at 2 ms.
+
+**PD released after a supply ramp.** PD held high through the ramp and released within the
+keeper's charging time of the link capacitors (2 uF in common mode through about 30 kohm of
+the keeper's follower or its few-uA source: tens of milliseconds) is a start-up, not a wake-up:
+VCM then starts from wherever the keeper has brought the link, and the driver charges it as in
+the startup row (0.74 to 1.15 ms to 10 mV).
+
+**IREF absent with PD low** (a fault condition, not a mode; scratch operating points, five
+corners, at the circuit of this revision): NBIAS sits at 0 to 29 mV, every sink is off; the
+pair stays on from VGB (the gate bias needs no IREF) and the supply carries 5.8 to 10.6 mA; the
+outputs rise to VDD less a threshold, 0.81 to 1.07 V, and pass no signal; the VCM driver's
+divider still runs but XP3 and XNX have no bias, x rises and the shunt pulls VCM down to 0.25 to
+0.38 V, where the pads sit too.
+
 ## ESD: the gate behind a capacitor, and the kit's junction resistance
 
 The specification fixes each stage as an sg13_hv NMOS (G = VSS) and an sg13_hv PMOS (G = VDD)
@@ -828,11 +937,28 @@ decks and their post scripts add:
   zvcm_max_ohm and zvcm_fmax_ghz; run 2 with the sources lifted (1 Tohm), so that below the
   pads' capacitance the driver is seen alone, zvcm_open_max_ohm and zvcm_open_fmax_ghz; also
   each run's value at 10 MHz.
-- **startup** (startup_op.raw, startup.raw): the operating point at the full supply, then 2 ms
-  with uic from 0 V at a 10 ns step ceiling. vcm_err_mv = abs(V(VCM) at 2 ms minus the
-  operating point's); vcm_settle_ms, the time after which V(VCM) stays within 10 mV of it;
+- **startup** (startup_op.raw, startup.raw): the operating point at the full supply (found with
+  `.nodeset v(xdut.vgb) = 0.75`, near VGB's working value), then 2 ms with uic from 0 V at a
+  100 ns step ceiling. vcm_err_mv = abs(V(VCM) at 2 ms minus the operating point's) and
+  vgb_err_mv the same for V(VGB); vcm_settle_ms and vgb_settle_ms, the time after which each
+  stays within 10 mV of it;
   idd_err_pct, the supply current at 2 ms against the operating point's; clamp_peak_ma, the
   rail clamp's largest drain current.
+- **pd** (pd_on.raw, pd_off.raw, pd_tran.raw, pd_dd.raw, pd_se.raw): the operating point with PD
+  low (the driver's level, vcm_driver_v), then PD at VDD with IREF's source off (the keeper's
+  level, vcm_keeper_v; keeper_offset_mv is their difference; vgb_pd_mv, nbias_pd_mv, vout_pd_v);
+  pd_current_ua, the mean of -I(VDD) over 200 ns of transient from that point; then .ac in
+  power-down from 10 MHz to 12 GHz with the EMFs in antiphase: with the incident common-mode wave
+  zero, SDD11 = (2 (V(p1) - V(p2)) - (E1 - E2)) / (E1 - E2) exactly, whatever the symmetry
+  (pd_sdd11_max_db, the worst over the band); then pad P alone, S11 = 2 V(p1)/E1 - 1
+  (pd_s11p_max_db, printed, not judged). The post checks that each case drives PD as it claims.
+- **wake** (wake_op.raw, wake.raw): the reference operating point with PD low, found with
+  `.nodeset v(xdut.vgb) = 0.75`; the transient starts from PD's value at time zero (high), the
+  power-down operating point, and PD falls in 100 ps at 1 us (IREF on throughout); 51 us at a
+  10 ns step ceiling. wake_vgb_us, wake_vcm_us and wake_vocm_us: from PD's edge (its 50 % point)
+  until each of V(VGB), V(VCM) and (V(OUTP) + V(OUTN))/2 stays within 10 mV of the reference;
+  wake_up_us, the largest; wake_gates_us and wake_gates_5mv_us, the later of the two gates at
+  10 and 5 mV. A node still outside its band at the record's end gives no figure.
 
 The post scripts share imapi/bench.py: a post reads the deck's files in $SIGNOFF_DIR (or the
 folder given as its argument) and prints `name = number`; a figure that can't be measured is not

@@ -513,3 +513,15 @@ corners but gave a bandwidth of 7.82 GHz at ss_cold and 7.70 GHz at ss_hot, unde
 variant's files uncommitted). Cause: the flat-delay response rolls off earlier at the tap, and the
 chain after the gates has no margin to give. Fix: the variant keeps the flat-magnitude start
 (ζ = 1/√2), tuned for S11 (design notes, T-coil variant).
+
+## Power-down: a large gate on PD took the IP into power-down in the unpowered pulse (esd bench, tt)
+
+The first cut of the gate bias's power-down turned the kick's weak pull-up XSP (0.5 x 40 um)
+off by putting its gate on PD. In the esd bench, unpowered with PD on 100 Mohm, its 20 um2 of
+gate coupled PD up with VDD on the pulse's 10 ns rise, the IP went into power-down in the pulse
+(VGB pulled to VSS) and the gates' back swing after the +1 A pulse deepened from -1.297 to
+-1.389 V at tt (`signoff sim signoff/imapi.toml esd --corner tt`, the files of commit 82dddee
+with the power-down blocks uncommitted; still 0.61 V inside the row). Cause: a logic input that
+nothing holds in an unpowered test follows whatever gate capacitance couples it to VDD. Fix: XSP's
+gate back on VSS, and a small PMOS XSE (0.5 x 0.13 um) in series whose gate is PD; PD then loads
+about 16 fF, and the back swing reads -1.297 V again, as before the power-down work.
