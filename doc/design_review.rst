@@ -2,7 +2,8 @@ Review table
 ============
 
 Each finding of the imapi design review (round one on the plan, F1 to F10; round two on the
-first cut, R1 to R6; round three on the gain closure and the T-coil variant, G1 to G6) and each
+first cut, R1 to R6; round three on the gain closure and the T-coil variant, G1 to G6; round four
+on power-down, the drawn blocks and the macro, H1 to H5) and each
 case of the second review of the plan that held (P1), with its failing case, severity, fix, the
 run that covers it and its state. "The sign-off run" is ``signoff run signoff/imapi.toml`` at
 commit 8b260ee (every locked corner, the core extracted from its layout with its fingers merged,
@@ -226,3 +227,54 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        the eye bench.
      - Met: 0.22 dB at worst (ss_hot_bcs, rhigh's bcs corner, both coupling corners); the
        eye on the transistors 253 mV at tt.
+   * - H1
+     - A divider cannot keep VCM at the driver's level in power-down: the best fixed ratio misses
+       by 126 mV at ss_cold or ff_cold, and the driver, which sources only its shunt current,
+       would recharge the link's 2 uF for 0.1 to 0.23 ms; opening the divider at its bottom
+       leaves x floating.
+     - medium
+     - A keeper, always on: the driver's 0.13 VDD ratio from rhigh into a PMOS follower at XM1's
+       length and density, n-well on its source, drain on an NMOS diode, with a long-PMOS source
+       of its own; in power-down the driver's divider opens at its foot, XP3's gate goes to VDD
+       and x to VSS.
+     - Own rows keeper_offset (-40 to +80 mV), pd_current and wake_up at every corner (pd and
+       wake benches, the sign-off run).
+     - Met: keeper offset -17.9 (ss_hot_bcs) to +55.4 (ff_cold) mV; the keeper draws 4.6 uA at
+       most (ff_cold, scratch operating point, design notes, Power-down).
+   * - H2
+     - The wake-up budget used the typical time constant: at ss_cold the gates' rhigh is
+       1.46 Mohm and the outputs' common mode needs about 21 us against 20 us.
+     - medium
+     - The budget is 30 us; the wake bench prints the gates' settling too.
+     - Own row wake_up at every corner, with wake_gates_us and wake_gates_5mv_us printed (the
+       sign-off run).
+     - Met: 19.3 us at worst (ss_cold), 12.4 us at tt; the gates within 5 mV after 20.5 us at
+       ss_cold. The outputs' common mode sets it at every corner; VGB is back in 0.42 us at most.
+   * - H3
+     - The bias block's row asked for a unit at its knee: at V_DS = 0.3 V a unit carries 84 to
+       88 uA, outside 100 uA +- 10 %.
+     - low
+     - The row judges the unit at 0.5 V, where the IP's sinks sit (93.8 to 96.7 uA); the block's
+       comment that a unit works from 0.3 V is corrected.
+     - The bias block's own row in its own configuration, which comes with its drawing.
+     - Open: the comment is corrected (ip/imapi_bias.sp); the row is not built yet (the bias
+       block is not drawn).
+   * - H4
+     - No bench sees the macro's rail straps under the 1 A pulse: extraction is capacitance only,
+       and a 150 um TopMetal2 strap (0.83 ohm) would lift the gates near 2.9 V with every row
+       green.
+     - high
+     - The rail clamp at the core's pi-stage edge with straps of at most 0.1 ohm; the assembly
+       script prints each strap's resistance; the esd rows run once with them in series; the
+       macro, once drawn, is the drawn cell of signoff/imapi.toml with a merged extraction.
+     - The macro's configuration and the esd run with the straps in series.
+     - Open until the macro is drawn.
+   * - H5
+     - The power-down budget holds only because no locked corner is fast and hot: about 9.5 uA
+       of leakage at ff, 85 C and 1.32 V before the keeper.
+     - low
+     - pd_current at most 10 uA at the locked corners; ``make crossings`` gives the figure at
+       fast and hot and the datasheet states it.
+     - Own row pd_current at every corner (the sign-off run); the pd bench at ff, 85 C, 1.32 V
+       (``make crossings``).
+     - Met at the locked corners: 1.90 (ss_cold) to 4.67 (ff_cold) uA. Fast and hot: FFHOT.

@@ -535,12 +535,13 @@ The gates reach 5 mV 0.4 to 1.2 us after the outputs' common mode reaches 10 mV.
 
 **The kick and the start-up row.** With XSU left out (the planted fault vgb_no_kick) the
 10 us ramp from zero still starts the loop: pb starts at 0 V with every node, so the PMOS
-mirrors conduct while VDD rises, and VGB is within 10 mV of its operating point 8.4 us into the
-ramp, as with the kick (startup bench on the patched copy; the fault's run in the sign-off run).
-The loop's zero-current state is a true one only from power-down (pb held at VDD, nq at VSS):
-there, without the kick, the loop restarts from leakage after 8.5 us at tt, 41 us at ff_cold and
-not within 50 us at ss_cold (wake bench on the patched copy), so the same patch planted against
-wake_up is caught. The startup_vgb row's operating point is found with `.nodeset v(xdut.vgb) =
+mirrors conduct while VDD rises, and VGB is within 10 mV of its operating point 8.1 to 8.9 us
+into the ramp over the five corners, as with the kick (the fault's startup runs in the sign-off
+run of commit 7814899). The loop's zero-current state is a true one only from power-down (pb held
+at VDD, nq at VSS): there, without the kick, the loop restarts from leakage after 3.6 to 3.7 us at
+ss_hot and ss_hot_bcs, 8.5 us at tt, 41 us at ff_cold and not within 50 us at ss_cold (the wake
+runs of vgb_no_kick_wake in the same run), so the same patch planted against wake_up is caught
+(at ss_cold and ff_cold); the startup_vgb entry stays a listed miss in signoff/pending. The startup_vgb row's operating point is found with `.nodeset v(xdut.vgb) =
 0.75` (the working values are 0.69 to 0.81 V), so a loop stuck at zero current cannot read as
 settled; in the sign-off run VGB meets it to under 10 uV at 2 ms.
 
