@@ -6,11 +6,12 @@ first cut, R1 to R6; round three on the gain closure and the T-coil variant, G1 
 on power-down, the drawn blocks and the macro, H1 to H5) and each
 case of the second review of the plan that held (P1), with its failing case, severity, fix, the
 run that covers it and its state. "The sign-off run" is ``signoff run signoff/imapi.toml`` at
-commit 8b260ee (every locked corner, the core extracted from its layout with its fingers merged,
-``make extract``; verdict PASS), with ``signoff run signoff/imapi_core.toml`` and ``signoff run
-signoff/imapi_tcoil.toml`` (the T-coil variant) at the same commit; spec/table.md holds its table.
-The circuit of the IP is that of commit 3bc5e71, whose run gave the same figures (S11 read
-0.001 dB lower there, before the sparam bench's sweep went to 40 GHz). "Schematic hd3" is
+commit 7814899 (every locked corner, the core extracted from its layout with its fingers merged,
+``make extract``; verdict OPEN, its one open item the planted fault vgb_no_kick, listed in
+signoff/pending), with ``signoff run signoff/imapi_core.toml`` and ``signoff run
+signoff/imapi_tcoil.toml`` (the T-coil variant) at the same commit, both PASS; spec/table.md holds
+its table. Its signal path is that of commit 3bc5e71; the power-down devices added since drew the
+mismatch samples anew, so the mismatch figures moved within their spread. "Schematic hd3" is
 ``signoff sim signoff/imapi.toml hd3 --schematic --corner C --samples 0`` at 3bc5e71, whose device
 names give the margins.
 Severity: high, a row of the specification fails; medium, a row holds by less than its
@@ -63,7 +64,7 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - medium
      - Tails in the noise budget; AC-coupled followers keep the pair's offset off the output.
      - noise row at every corner; offset row, 100 samples at four corners.
-     - Met: noise 0.259 (ss_hot_bcs) mVrms; offset 5.12 (ff_cold, sample 39 of 100) mV (extracted).
+     - Met: noise 0.259 (ss_hot_bcs) mVrms; offset 5.15 (ff_cold, sample 39 of 100) mV (extracted).
    * - F6
      - The pair's own capacitance breaks the 15 GHz pole and the P2 budget.
      - high
@@ -115,7 +116,7 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - Pair current from a beta multiplier on rppd, so gm tracks the loads.
      - gain row at all five corners; own row gain_mismatch (30 samples at four corners).
      - Met in the third revision (G1): +0.43 (ss_hot_bcs) to +2.01 (ss_hot) dB over the five
-       corners, +0.37 dB in the worst of 120 mismatch samples (extracted). The spread over the
+       corners, +0.34 dB in the worst of 120 mismatch samples (extracted). The spread over the
        corners, 1.6 dB, is the poly's (the termination alone 0.8 dB at P2).
    * - R3
      - sigma(VCM) 15.5 mV moves the pair's current by sigma 6 %; no row reads it.
@@ -123,9 +124,9 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - Larger reference devices, a replica of six one-finger instances.
      - Own rows vcm_sigma (30 samples, tt), gain_mismatch and hd3_mismatch (30 samples at
        ss_cold, ss_hot, ss_hot_bcs, ff_cold).
-     - Met: sigma(VCM) 4.0 mV with the plain driver (VCM no longer sets the pair's current;
-       the replica's mismatch moves it by sigma 3.5 %); gain_mismatch +0.37 dB and hd3_mismatch
-       -41.1 dBc (ss_hot) at worst.
+     - Met: sigma(VCM) 3.2 mV with the plain driver (VCM no longer sets the pair's current;
+       the replica's mismatch moves it by sigma 3.5 %); gain_mismatch +0.34 dB and hd3_mismatch
+       -41.2 dBc (ss_hot) at worst.
    * - R4
      - The model could hide the compression at 1.0 Vppd; RLM by the wrong formula.
      - high
@@ -175,7 +176,7 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        at tt); power at most 19 mW at tt.
      - gain, bandwidth and gain_mismatch rows at every corner (the sign-off run); the hd3
        bench's margins (schematic hd3); planted fault vgb_replica_drain_on_vdd (gain).
-     - Met: gain +0.43 to +2.01 dB, +0.37 dB at worst over the mismatch samples; bandwidth
+     - Met: gain +0.43 to +2.01 dB, +0.34 dB at worst over the mismatch samples; bandwidth
        8.18 GHz at ss_hot (the aim of 8.4 GHz missed); power 17.7 mW; the fault is caught. VGB
        alone gave nothing at ss_hot_bcs (the reference's own target was XP3's cap), and a
        constant density failed HD3 (design failures, fifth to seventh gain attempts).
@@ -184,7 +185,7 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - medium
      - HD3 budgeted with the gain; the sinks at a lower density.
      - hd3 row and hd3_mismatch at every corner, HD3 at the drains printed; schematic hd3.
-     - Met, aim missed: -42.0 dBc at ss_hot (drains -42.4 dBc), -41.1 dBc in the worst
+     - Met, aim missed: -42.0 dBc at ss_hot (drains -42.4 dBc), -41.2 dBc in the worst
        mismatch sample, against the aim of -42 dBc; the sinks keep 53 mV at ss_cold.
    * - G3
      - A larger gate coupling capacitor drives the gate clamps harder; the termination would
@@ -194,7 +195,7 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        it does not; the esd bench prints the termination's current on the extracted core.
      - esd rows at every corner (the sign-off run); iterm_peak_ma and pterm_peak_w.
      - Met: gates +2.21 / -1.36 V at worst, 0.79 V and 0.64 V inside the rows; the termination
-       carries 164 to 192 mA, 1.3 to 1.7 W (datasheet, ESD).
+       carries 164 to 193 mA, 1.3 to 1.7 W (datasheet, ESD).
    * - G4
      - The S11 gain of the review run came from the inductor's optimum, not from spare
        capacitance.

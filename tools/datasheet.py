@@ -332,6 +332,7 @@ MODES_TABLE = [
     ("pd", "pd_s11p_max_db", "S11 of PADP in power-down, worst (dB; not judged)", "{:.1f}"),
     ("pd", "vcm_keeper_v", "V(VCM) in power-down (V)", "{:.3f}"),
     ("pd", "keeper_offset_mv", "keeper offset (mV)", "{:+.1f}"),
+    ("pd", "vout_pd_v", "outputs in power-down (V)", "{:.2f}"),
     ("wake", "wake_up_us", "wake-up (us)", "{:.1f}"),
     ("wake", "wake_gates_us", "gates within 10 mV (us)", "{:.1f}"),
     ("wake", "wake_gates_5mv_us", "gates within 5 mV (us)", "{:.1f}"),
@@ -398,7 +399,7 @@ def modes(run, folder):
     got = pd_crossing(folder)
     if got:
         f, commit = got
-        out += [f"Fast and hot (ff, 85 C, 1.32 V, bcs passives; no locked corner): power-down current "
+        out += [f"Fast and hot (ff, 85 C, 1.32 V, bcs passives; no locked corner, no row): power-down current "
                 f"{f['pd_current_ua']:.2f} uA, keeper offset {f.get('keeper_offset_mv', float('nan')):+.1f} mV "
                 f"(`make crossings`, the pd bench in {folder}, at commit {commit}).", ""]
     else:

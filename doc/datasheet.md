@@ -184,7 +184,7 @@ rows. The gates sit behind a 2.3 pF capacitor from P2 with small hv clamps, and 
 VGB through 1 MΩ, so the pulse reaches them only as C dV/dt on its 10 ns edges. The rest of the
 input is not protected by the rows, and the input as drawn would not survive the 1 A pulse:
 
-- each termination carries 164 to 192 mA on the pulse's top (the table's termination columns:
+- each termination carries 164 to 193 mA on the pulse's top (the table's termination columns:
   V(P2) - V(VCM) over the termination's resistance, extracted core), 1.3 to 1.7 W in its 16.5 µm²
   of rppd (10 x 1.655 µm). By an adiabatic estimate (a poly film about 0.2 µm thick, the heat
   capacity of silicon, 1.66 J/(cm³ K)) that is about 1000 K in 3 to 4 ns; the oxide under it
@@ -250,6 +250,12 @@ schematic at the five corners, design notes, Power-down): every sink is off; the
 from VGB, which needs no IREF, and the supply carries 5.8 to 10.6 mA; the outputs sit at VDD
 less a threshold (0.81 to 1.07 V) and pass no signal; VCM falls to 0.25 to 0.38 V, and the pads
 with it.
+
+At fast and hot, which is no locked corner, leakage sets the power-down current: the rail
+clamp's 2.5 mm NMOS carries about 7.1 µA and the followers' two sinks about 4.1 µA there, the
+keeper about 3.7 µA (a scratch operating point of the schematic in power-down at ff, 85 °C,
+1.32 V, at the circuit of the sign-off run). The figure below, from `make crossings`, is
+therefore over the 10 µA that the project's row holds at the five locked corners.
 
 The Verilog-A model (Model) models the default mode, PD low, only; power-down is not modelled.
 
@@ -340,7 +346,7 @@ gain 0.08 to 0.11 dB higher).
   within 0.002 mVrms.
 - *ESD: the π.* The gates' highest voltage is the same within 0.02 V. Their lowest is 0.04 to
   0.15 V deeper with the T-coil (-1.25 to -1.49 V, still 0.51 V inside the -2.0 V row), and each
-  termination carries 8 to 10 % more (177 to 212 mA against 164 to 192 mA): the whole pulse
+  termination carries 7 to 10 % more (177 to 213 mA against 164 to 193 mA): the whole pulse
   passes coil 1 to the tap, where both stages, the gates' coupling and, through coil 2, the
   termination hang, while in the π stage 1 takes 42 to 44 % of it at the pad. The tap reaches up
   to 12.3 V, P2 in the π 11.2 V.

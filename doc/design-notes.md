@@ -464,6 +464,10 @@ through the 50 ohm link and XOB to VSS, NBIAS about 20 mV, and every sink is off
 
 ## Power-down (fourth revision)
 
+The figures of this section are from the sign-off run of commit 7814899 (`signoff run
+signoff/imapi.toml`, the pd, wake and startup benches on the extracted core, every locked corner)
+unless a scratch run is named.
+
 PD is a VDD-level CMOS input, active high (architecture, Power-down). It reaches three blocks;
 the core is untouched, so its drawing and extraction stand. The gate bias and the VCM driver
 each make their own pdb with a minimum inverter. PD's load is about 16 fF of gates (a scratch
@@ -522,7 +526,8 @@ below it the driver sources only up to its shunt current (0.65 to 1.15 mA), whic
 divider 0.30 to 0.67 uA (4.55 uA at most, ff_cold, against the 5 uA budget), and leakage, 0.003
 (ss_cold) to 1.33 uA (ss_hot_bcs) (a scratch operating point of the schematic, five corners, at
 this revision's circuit): 1.90 uA at ss_cold to 4.67 uA at ff_cold in all (pd bench). In normal operation
-the keeper and the switches add about 4 uW (power 17.687 against 17.684 mW at tt).
+the keeper and the switches add about 3 uW (power 17.687 mW at tt in the sign-off run of
+7814899, 17.684 mW in that of 8b260ee).
 
 **Wake-up (review H2).** From PD's falling edge, IREF's source on throughout (its current went
 to VSS in power-down): NBIAS returns in tens of ns, the loop of the gate bias restarts and VGB
