@@ -340,14 +340,14 @@ MODES_TABLE = [
 
 
 def plot_wake(run):
-    """The wake-up at its slowest corner: each watched node less its operating point, from PD's edge."""
+    """The wake-up at its slowest corner: the watched nodes, and each less its operating point, from PD's edge."""
     c = worst_corner(run, "wake", "wake_up_us", max)
     op = run.plot("wake", c, "wake_op.raw")
     p = run.plot("wake", c, "wake.raw", "Transient")
     t = p.scale
     vpd, vdd = np.real(p["pd"]), np.real(p["vdd"])
-    t_edge = t[np.flatnonzero(vpd < 0.5 * vdd)[0]]
-    fig, ax = plt.subplots(figsize=(5.4, 3.0))
+    x = (t - t[np.flatnonzero(vpd < 0.5 * vdd)[0]]) * 1e6
+    fig, (av, ae) = plt.subplots(1, 2, figsize=(7.2, 3.0))
     vocm = (np.real(p["outp"]) + np.real(p["outn"])) / 2
     vocm_op = (np.real(op["outp"])[0] + np.real(op["outn"])[0]) / 2
     for v, ref, label, colour in (
@@ -355,17 +355,21 @@ def plot_wake(run):
             (np.real(p["xdut.xc.gp"]), np.real(op["xdut.xc.gp"])[0], "gate GP", "tab:cyan"),
             (np.real(p["xdut.vcm"]), np.real(op["xdut.vcm"])[0], "V(VCM)", "tab:green"),
             (vocm, vocm_op, "outputs' common mode", "tab:red")):
-        ax.plot((t - t_edge) * 1e6, (v - ref) * 1e3, color=colour, lw=1, label=label)
-    ax.axhspan(-10, 10, color="0.9")
-    ax.axvline(30, color="r", ls="--", lw=0.8)
-    ax.set_xlim(-0.5, (t[-1] - t_edge) * 1e6)
-    ax.set_ylim(-150, 450)
-    ax.set_title(f"wake-up from power-down at {c}: each node less its operating point", fontsize=9)
-    ax.set_xlabel("us after PD falls")
-    ax.set_ylabel("mV")
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
+        av.plot(x, v, color=colour, lw=1, label=label)
+        ae.plot(x, (v - ref) * 1e3, color=colour, lw=1)
+    ae.axhspan(-10, 10, color="0.9")
+    for ax in (av, ae):
+        ax.axvline(30, color="r", ls="--", lw=0.8)
+        ax.set_xlim(-1, x[-1])
+        ax.set_xlabel("us after PD falls")
+        ax.grid(True, lw=0.3)
+    av.set_ylabel("V")
+    av.set_title(f"wake-up from power-down, {c}", fontsize=9)
+    av.legend(fontsize=7)
+    ae.set_ylim(-40, 40)
+    ae.set_ylabel("mV")
+    ae.set_title("each less its operating point (10 mV band)", fontsize=9)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
     return save(fig, run, "ds_wake.png", f"wake bench at {c}, the slowest corner"), c
 
 
@@ -393,9 +397,9 @@ def modes(run, folder):
     out += corner_table(run, MODES_TABLE) + [""]
     path, c = plot_wake(run)
     out += [f"![{path.stem}]({path.name})", "",
-            f"*Wake-up at {c}, the slowest corner: V(VGB), the gate GP, V(VCM) and the outputs' common mode, "
-            "each less its operating point, from PD's falling edge; the 10 mV band shaded, the 30 us row "
-            "dashed.*", ""]
+            f"*Wake-up at {c}, the slowest corner: V(VGB), the gate GP, V(VCM) and the outputs' common mode "
+            "from PD's falling edge (left), and each less its operating point (right, the 10 mV band shaded); "
+            "the 30 us row dashed.*", ""]
     got = pd_crossing(folder)
     if got:
         f, commit = got
