@@ -10,7 +10,8 @@ commit 7814899 (every locked corner, the core extracted from its layout with its
 ``make extract``; verdict OPEN, its one open item the planted fault vgb_no_kick, listed in
 signoff/pending), with ``signoff run signoff/imapi_core.toml`` and ``signoff run
 signoff/imapi_tcoil.toml`` (the T-coil variant) at the same commit, both PASS; spec/table.md holds
-its table. Its signal path is that of commit 3bc5e71; the power-down devices added since drew the
+its table (it names commit 74d02fe, where ``make datasheet`` wrote it; the judged files are the
+same). Its signal path is that of commit 3bc5e71; the power-down devices added since drew the
 mismatch samples anew, so the mismatch figures moved within their spread. "Schematic hd3" is
 ``signoff sim signoff/imapi.toml hd3 --schematic --corner C --samples 0`` at 3bc5e71, whose device
 names give the margins.
@@ -278,4 +279,7 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        fast and hot and the datasheet states it.
      - Own row pd_current at every corner (the sign-off run); the pd bench at ff, 85 C, 1.32 V
        (``make crossings``).
-     - Met at the locked corners: 1.90 (ss_cold) to 4.67 (ff_cold) uA. Fast and hot: FFHOT.
+     - Met at the locked corners: 1.90 (ss_cold) to 4.67 (ff_cold) uA. Fast and hot: 21.1 uA
+       (``make crossings`` at commit b1fc63a), over the locked corners' 10 uA, as the datasheet
+       states (Modes): the rail clamp about 7.1 uA and the followers' sinks about 4.1 uA there
+       (a scratch operating point of the schematic), more than the review's 9.5 uA estimate.
