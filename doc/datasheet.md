@@ -246,8 +246,10 @@ their operating points: the pair's gates (1 MΩ, 2.5 pF) and the followers' coup
 1.66 pF) set it. VGB itself is back in under half a microsecond.
 
 PD held high through a supply ramp and released within the keeper's charging time of the link's
-coupling capacitors (tens of milliseconds with the benches' 2 µF in common mode) is a start-up,
-not a wake-up: VCM then starts from wherever the keeper has brought the link, and the driver
+coupling capacitors is a start-up, not a wake-up. The keeper charges them from zero with its
+source's current alone, 1.3 to 3.9 µA, so that time is C V(VCM) / I, 0.4 s (ff_cold) to 1.1 s
+(ss_hot) with the benches' 2 µF in common mode (the source's current from a scratch operating
+point of the schematic, design notes, Power-down): VCM then starts from wherever the keeper has brought the link, and the driver
 charges it as in the start-up above (0.74 to 1.15 ms).
 
 With IREF absent and PD low (a fault condition, not a mode; scratch operating points of the

@@ -495,8 +495,8 @@ VDD, x and the divider's foot defined, VCM held by the keeper.
 **The keeper (review H1).** The driver's level is vg + V_SG(XM1), 0.13 VDD plus a PMOS V_SG at
 7.8 uA/um (0.75 mA in 96 um), 0.716 V at ff_cold to 0.816 V at ss_cold. The keeper copies that:
 the same 0.13 VDD ratio from two rhigh (XRK1 660 um, XRK2 100 um at 0.5 um wide, 0.30 to
-0.67 uA over the corners), into a PMOS follower XKF at XM1's length (0.13 um)
-and about its density (w = 0.26 um at about 2 uA), n-well on its source (VCM), its drain on an
+0.67 uA over the corners), into a PMOS follower XKF at XM1's length (0.13 um) and about its
+density (w = 0.26 um at about 2 uA), n-well on its source (VCM), its drain on an
 NMOS diode XKD so that it sits near a V_GS above VSS as XM1's drain sits on x (with its drain
 on VSS the follower reads about 19 mV lower: its V_SD is then 0.4 V larger and DIBL lowers its
 threshold). Its current source XKS is a long PMOS (0.5 x 5.9 um) with its gate on VSS, always on.
@@ -525,9 +525,9 @@ below it the driver sources only up to its shunt current (0.65 to 1.15 mA), whic
 **Supply current in power-down.** What stays on is the keeper, its source 1.34 to 3.94 uA and its
 divider 0.30 to 0.67 uA (4.55 uA at most, ff_cold, against the 5 uA budget), and leakage, 0.003
 (ss_cold) to 1.33 uA (ss_hot_bcs) (a scratch operating point of the schematic, five corners, at
-this revision's circuit): 1.90 uA at ss_cold to 4.67 uA at ff_cold in all (pd bench). In normal operation
-the keeper and the switches add about 3 uW (power 17.687 mW at tt in the sign-off run of
-7814899, 17.684 mW in that of 8b260ee).
+this revision's circuit): 1.90 uA at ss_cold to 4.67 uA at ff_cold in all (pd bench). In
+normal operation the keeper and the switches add about 3 uW (power 17.687 mW at tt in the
+sign-off run of 7814899, 17.684 mW in that of 8b260ee).
 
 **Wake-up (review H2).** From PD's falling edge, IREF's source on throughout (its current went
 to VSS in power-down): NBIAS returns in tens of ns, the loop of the gate bias restarts and VGB
@@ -546,15 +546,17 @@ run of commit 7814899). The loop's zero-current state is a true one only from po
 at VDD, nq at VSS): there, without the kick, the loop restarts from leakage after 3.6 to 3.7 us at
 ss_hot and ss_hot_bcs, 8.5 us at tt, 41 us at ff_cold and not within 50 us at ss_cold (the wake
 runs of vgb_no_kick_wake in the same run), so the same patch planted against wake_up is caught
-(at ss_cold and ff_cold); the startup_vgb entry stays a listed miss in signoff/pending. The startup_vgb row's operating point is found with `.nodeset v(xdut.vgb) =
-0.75` (the working values are 0.69 to 0.81 V), so a loop stuck at zero current cannot read as
-settled; in the sign-off run VGB meets it to under 10 uV at 2 ms.
+(at ss_cold and ff_cold); the startup_vgb entry stays a listed miss in signoff/pending. The
+startup_vgb row's operating point is found with `.nodeset v(xdut.vgb) = 0.75` (the working
+values are 0.69 to 0.81 V), so a loop stuck at zero current cannot read as settled; in the
+sign-off run VGB meets it to 23 uV at most (ss_hot_bcs) at 2 ms.
 
 **PD released after a supply ramp.** PD held high through the ramp and released within the
-keeper's charging time of the link capacitors (2 uF in common mode through about 30 kohm of
-the keeper's follower or its few-uA source: tens of milliseconds) is a start-up, not a wake-up:
-VCM then starts from wherever the keeper has brought the link, and the driver charges it as in
-the startup row (0.74 to 1.15 ms to 10 mV).
+keeper's charging time of the link capacitors is a start-up, not a wake-up: VCM then starts from
+wherever the keeper has brought the link, and the driver charges it as in the startup row (0.74
+to 1.15 ms to 10 mV). Below its level the keeper sources only its source's current, 1.34 to
+3.94 uA, so from zero it takes C V(VCM) / I: 0.39 s at ff_cold to 1.10 s at ss_hot with the
+benches' 2 uF in common mode (the architecture's plan said tens of milliseconds).
 
 **IREF absent with PD low** (a fault condition, not a mode; scratch operating points, five
 corners, at the circuit of this revision): NBIAS sits at 0 to 29 mV, every sink is off; the
