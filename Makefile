@@ -10,12 +10,15 @@
 #                                   devices are renumbered, so the margins need the schematic)
 #   make esd [CORNER=tt] [EXTRACTED=0] the four ESD cases, unpowered
 #   EXTRACTED=0 simulates the core's schematic, EXTRACTED=1 its extraction from the GDS (make gds)
-#   make gds                        the drawn core, build/gds/imapi_core.gds (layout/imapi_core.py)
-#   make extract                    the GDS, Magic's extraction of the core (signoff extract), and its
-#                                   fingers merged by tools/merge_fingers.py: build/extracted/imapi_core_merged.spice,
-#                                   the netlist that signoff/imapi.toml simulates as the extracted core
+#   make gds                        the drawn cells, build/gds/CELL.gds (layout/CELL.py): the core (imapi_core)
+#                                   and the four blocks (imapi_clamp, imapi_bias, imapi_vgb, imapi_vcm)
+#   make extract                    the GDS, Magic's extraction of each drawn cell (signoff extract), and its
+#                                   fingers merged by tools/merge_fingers.py with rfmode=1 given back where the
+#                                   schematic has it: build/extracted/CELL_merged.spice, the netlists that
+#                                   signoff/imapi.toml simulates as the drawn cells
+#   make lef                        the LEF abstract of each drawn cell, build/lef/CELL.lef (Magic, layout/lef.tcl)
 #   make layout                     the GDS, then signoff/imapi_core.toml: DRC, LVS, extraction, core bench
-#   make png                        doc/imapi_core.png from the GDS (layout/png.py)
+#   make png                        doc/imapi_core.png and doc/imapi_blocks.png from the GDS (layout/png.py)
 #   make crossings                  outside CI: the benches at the crossings of the ranges that are no
 #                                   locked corner, and hd3 at 1.0 Vppd (hd3_1v) at tt and ss_cold
 #                                   (tools/crossings.py writes the configuration under build/crossings),
@@ -37,10 +40,12 @@
 #   make tcoil                      the T-coil variant's sign-off (signoff/imapi_tcoil.toml), then the datasheet's
 #                                   comparison of pi and T-coil (tools/tcoil.py) from it and the pi's sign-off
 #                                   run of the same commit (make signoff first)
-#   make test                       pytest of the measurement code
-#   make signoff                    the GDS, then the three sign-offs: the drawn core alone (signoff/imapi_core.toml),
-#                                   every bench on imapi_top with the core extracted (signoff/imapi.toml), and the
-#                                   T-coil variant (signoff/imapi_tcoil.toml)
+#   make test                       pytest of the measurement code (after make extract: a test reads the
+#                                   merged netlists for rfmode)
+#   make signoff                    the GDS, extraction and LEF, then the sign-offs: the drawn core alone
+#                                   (signoff/imapi_core.toml), each drawn block alone (signoff/imapi_clamp.toml,
+#                                   imapi_bias, imapi_vgb, imapi_vcm), every bench on imapi_top with the drawn cells
+#                                   extracted (signoff/imapi.toml), and the T-coil variant (signoff/imapi_tcoil.toml)
 #   make check                      test, then signoff: what CI runs
 
 PYTHON  ?= python3
@@ -54,7 +59,7 @@ AT      := $(if $(TEMP),--at temp=$(TEMP),)
 comma   := ,
 CORNERS := tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold
 
-.PHONY: venv tables headroom sp hd esd test signoff check gds extract layout crossings png model model-osdi eye pam4 datasheet tcoil tcoil-top clean
+.PHONY: venv tables headroom sp hd esd test signoff check gds extract lef layout crossings png model model-osdi eye pam4 datasheet tcoil tcoil-top clean
 
 venv: $(VENV)/.made
 $(VENV)/.made: requirements.txt
@@ -82,25 +87,56 @@ hd: $(SIMDEP)
 esd: $(SIMDEP)
 	signoff sim $(CONFIG) esd --corner $(CORNER) $(AT) $(SIMNET)
 
-test: venv
+test: venv extract
 	$(VPY) -m pytest -q tests
 
-signoff: venv extract model-osdi tcoil-top
+signoff: venv extract lef model-osdi tcoil-top
 	signoff run signoff/imapi_core.toml
+	for b in $(BLOCKS); do signoff run signoff/$$b.toml || exit 1; done
 	signoff run $(CONFIG)
 	signoff run $(TCOIL)
 
 check: test signoff
 
-# The core's GDS: gdstk in the venv places the kit's PCells, which KLayout draws (one run a device).
-gds: venv
-	$(VPY) layout/imapi_core.py --out build/gds --build build/layout
+# The drawn cells: the core and the four blocks around it, each one gdstk script in layout/ over
+# layout/kit.py that places the kit's PCells (KLayout draws them, one run a device, cached in
+# build/layout). Each is rebuilt when its script or the kit helpers change, so a planted fault's
+# copy redraws and re-extracts only the block that it patches.
+BLOCKS  := imapi_clamp imapi_bias imapi_vgb imapi_vcm
+DRAWN   := imapi_core $(BLOCKS)
+GDS     := $(DRAWN:%=build/gds/%.gds)
+KITPY   := layout/kit.py layout/pcell.py
+gds: $(GDS)
+build/gds/%.gds: layout/%.py $(KITPY) | venv
+	$(VPY) $< --out build/gds --build build/layout
 
-# Magic's netlist has one instance a finger (1,079 MOS fingers, most of them the pi stages' hv
-# devices); merged, the same circuit has 23 MOS instances and an hd3 transient runs in seconds.
-extract: gds
+# Magic's netlist has one instance a finger (1,079 MOS fingers in the core, most of them the pi
+# stages' hv devices); merged, the same circuit has 23 MOS instances and an hd3 transient runs in
+# seconds. signoff extract runs Magic and the match of each cell (its own configuration: the
+# core's, signoff/imapi_core.toml; a block's names its merged netlist in the variable merged,
+# which is empty here since this target writes it); tools/merge_fingers.py merges the fingers and
+# gives rfmode=1 back to the devices that the schematic runs on the RF card.
+CORE_SP := ip/imapi_core.sp ip/imapi_esd.sp ip/imapi_term.sp ip/imapi_amp.sp ip/imapi_sf.sp
+MERGED  := $(DRAWN:%=build/extracted/%_merged.spice)
+extract: $(MERGED)
+build/extracted/imapi_core_merged.spice: build/gds/imapi_core.gds $(CORE_SP) signoff/imapi_core.toml tools/merge_fingers.py
 	signoff extract signoff/imapi_core.toml imapi_core
-	$(PYTHON) tools/merge_fingers.py build/extracted/imapi_core.spice build/extracted/imapi_core_merged.spice
+	$(PYTHON) tools/merge_fingers.py build/extracted/imapi_core.spice $@ --schematic $(CORE_SP)
+build/extracted/%_merged.spice: build/gds/%.gds ip/%.sp signoff/%.toml tools/merge_fingers.py
+	signoff extract signoff/$*.toml $* -D merged=
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@ --schematic ip/$*.sp
+
+# The LEF abstracts (Magic's lef write from each GDS, layout/lef.tcl): pins on the ports' metal
+# (their pin shapes), obstructions over the rest; each kind-analog configuration checks its own.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEF     := $(DRAWN:%=build/lef/%.lef)
+lef: $(LEF)
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	mkdir -p build/lef
+	CELL=$* GDS=$< LEF=$@.tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$*.log 2>&1 || \
+	  { tail -5 build/lef/$*.log >&2; echo "make lef: Magic failed on $<: build/lef/$*.log" >&2; exit 1; }
+	@grep -q '^END $*$$' $@.tmp || { echo "make lef: $@.tmp has no macro $*" >&2; exit 1; }
+	mv $@.tmp $@
 
 layout: gds
 	signoff run signoff/imapi_core.toml
@@ -123,6 +159,7 @@ crossings: venv extract model-osdi
 
 png: gds
 	$(VPY) layout/png.py build/gds/imapi_core.gds doc/imapi_core.png
+	$(VPY) layout/png.py $(BLOCKS:%=build/gds/%.gds) doc/imapi_blocks.png
 
 eye: venv extract model-osdi
 	signoff sim $(CONFIG) eyetr --corner tt

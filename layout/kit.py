@@ -1,7 +1,9 @@
 """SG13G2 layers, the few rules the core's wiring uses, and gdstk drawing helpers."""
 
+import datetime
 import hashlib
 import json
+import math
 import os
 import subprocess
 
@@ -256,3 +258,181 @@ class Device:
         self.active = max(act, key=lambda b: b.w * b.h) if act else None
         self.stripes = sorted(boxes(METAL1), key=lambda b: b.x0)
         self.gates = sorted(boxes(GATPOLY), key=lambda b: b.x0)
+
+
+# ------------------------------------------------------------------------------------------
+# a block being drawn, and the wiring of its devices
+# ------------------------------------------------------------------------------------------
+
+class Block:
+    """A cell being drawn, with its devices referenced from the PCell cells."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.subcells = set()
+
+    def place(self, dev, x, y, mirror_y=False, rot90=False):
+        """Place a Device with its origin at (x, y); mirror_y flips it top to bottom, rot90 turns
+        it a quarter counter-clockwise ((u, v) -> (-v, u)). Returns the box transform."""
+        ref = gdstk.Reference(dev.cell, (x, y), x_reflection=mirror_y,
+                              rotation=math.pi / 2 if rot90 else 0)
+        self.cell.add(ref)
+        self.subcells.add(dev.cell)
+
+        def tr(b):
+            if rot90:
+                return Box(-b.y1 + x, b.x0 + y, -b.y0 + x, b.x1 + y)
+            if mirror_y:
+                return Box(b.x0 + x, -b.y1 + y, b.x1 + x, -b.y0 + y)
+            return b.moved(x, y)
+
+        return tr
+
+    def inst(self, block, x, y, rotation=0, x_reflection=False):
+        self.cell.add(gdstk.Reference(block.cell, (x, y), rotation=rotation, x_reflection=x_reflection))
+        self.subcells.add(block.cell)
+        self.subcells |= block.subcells
+
+
+M1, M2, M3, M4, M5, TM1, TM2 = range(7)
+WIDTH = {M1: 0.2, M2: 0.2, M3: 0.2, M4: 0.2, M5: 0.2, TM1: 1.64, TM2: 2.0}
+
+
+def hwire(c, m, x0, x1, y, w=None):
+    wire(c, METALS[m], x0, y, x1, y, w or WIDTH[m])
+
+
+def vwire(c, m, x, y0, y1, w=None):
+    wire(c, METALS[m], x, y0, x, y1, w or WIDTH[m])
+
+
+def bus(c, m, x0, x1, y, h=0.4):
+    rect(c, METALS[m], Box(x0, y - h / 2, x1, y + h / 2))
+
+
+def mos(blk, dev, x, y, sd, gate=None, ends=False, tap="end", gap=0.30):
+    """dev with its active's lower-left corner at (x, y). sd[k], for each source/drain stripe
+    left to right: None (Metal1 only) or (metal, bus y): a via from the stripe up to that metal and
+    a wire on it to the bus. gate: (side 'lo'|'hi', metal, bus y): the fingers meet a contacted
+    poly bar on that side, Metal1 over it, a via and a wire to the bus; tap 'end': the via stands
+    past the last finger, 'mid': at the bar's middle, 'drain': under the first drain stripe (clear
+    of the source wires that leave on the bar's side); gap: active to bar. ends: each stripe's via sits at the end
+    that faces its bus, so that vias of two nets never stand side by side. A plan on Metal1 runs the
+    stripe itself on to the bus.
+    Returns (active, stripes, gate bar)."""
+    c = blk.cell
+    a = dev.active
+    tr = blk.place(dev, x - a.x0, y - a.y0)
+    act = tr(a)
+    stripes = [tr(s) for s in dev.stripes]
+    # the PCell may repeat a stripe: keep one a position
+    uniq = []
+    for s in stripes:
+        if not uniq or abs(s.x0 - uniq[-1].x0) > 1e-3:
+            uniq.append(s)
+    stripes = uniq
+    if len(sd) != len(stripes):
+        raise ValueError(f"{dev.pcell}: {len(stripes)} stripes, plan for {len(sd)}")
+    for s, plan in zip(stripes, sd):
+        if plan is None:
+            continue
+        m, yb = plan
+        if m == M1:         # the stripe itself runs on to a Metal1 bus
+            rect(c, METAL1, Box(s.x0, min(s.y0, yb - 0.15), s.x1, max(s.y1, yb + 0.15)))
+            continue
+        yv = s.cy
+        if ends:
+            yv = s.y1 - 0.25 if yb > s.cy else s.y0 + 0.25
+        via(c, s.cx, yv, M1, m)
+        vwire(c, m, s.cx, yv, yb)
+    pb = None
+    if gate:
+        side, m, yb = gate
+        gates = [tr(g) for g in dev.gates]
+        if side == "lo":
+            pb = Box(gates[0].x0, act.y0 - gap - 0.36, gates[-1].x1, act.y0 - gap)
+        else:
+            pb = Box(gates[0].x0, act.y1 + gap, gates[-1].x1, act.y1 + gap + 0.36)
+        for g in gates:
+            rect(c, GATPOLY, Box(g.x0, min(g.y0, pb.y0), g.x1, max(g.y1, pb.y1)))
+        if m is not None and m > M1 and tap == "end":   # past the last finger, clear of stripes
+            pb = Box(pb.x0, pb.y0, pb.x1 + 1.2, pb.y1)
+        rect(c, GATPOLY, pb)
+        contacts(c, Box(pb.x0 + 0.08, pb.y0 + 0.1, pb.x1 - 0.08, pb.y1 - 0.1))
+        rect(c, METAL1, pb)
+        if m is not None and m > M1:
+            xt = {"end": pb.x1 - 0.145, "mid": pb.cx, "drain": stripes[1].cx}[tap]
+            via(c, xt, pb.cy, M1, m)
+            vwire(c, m, xt, pb.cy, yb)
+    return act, stripes, pb
+
+
+def column(c, boxes):
+    """A via stack whose levels differ in size: boxes maps a metal index to its box; every two
+    adjacent levels are joined by as many cuts as their overlap holds (a supply current's path)."""
+    for m, b in boxes.items():
+        rect(c, METALS[m], b)
+    for m in sorted(boxes):
+        if m + 1 not in boxes:
+            continue
+        layer, size, space, enc_lo, enc_hi = CUTS[m]
+        lo, hi = boxes[m].grow(-enc_lo), boxes[m + 1].grow(-enc_hi)
+        cut_array(c, layer, Box(max(lo.x0, hi.x0), max(lo.y0, hi.y0), min(lo.x1, hi.x1),
+                                    min(lo.y1, hi.y1)), size, space)
+
+
+def res(blk, dev, x, y, rot90=False):
+    """A resistor PCell with its body's lower-left at (x, y); rot90 lays it on its side.
+    Returns its two heads (Metal1 boxes): bottom then top, or (rot90) right then left."""
+    body = dev.boxes((128, 0))[0] if dev.boxes((128, 0)) else dev.boxes((52, 0))[0]
+    if rot90:
+        tr = blk.place(dev, x + body.y1, y - body.x0, rot90=True)
+    else:
+        tr = blk.place(dev, x - body.x0, y - body.y0)
+    heads = sorted(dev.boxes(METAL1), key=lambda b: b.y0)
+    return [tr(h) for h in heads], tr(body)
+
+
+def cap(blk, dev, x, y):
+    """A cap_cmim PCell with its MIM's lower-left at (x, y): (top plate TM1 box, bottom M5 box)."""
+    mim = dev.boxes((36, 0))[0]
+    tr = blk.place(dev, x - mim.x0, y - mim.y0)
+    return tr(dev.boxes(TOPMETAL1)[0]), tr(dev.boxes(METAL5)[0])
+
+
+def chain(c, heads):
+    """Join resistor segments in series (Metal1): tops of 0-1, bottoms of 1-2, and so on."""
+    for k in range(len(heads) - 1):
+        a_, b_ = (heads[k][1], heads[k + 1][1]) if k % 2 == 0 else (heads[k][0], heads[k + 1][0])
+        rect(c, METAL1, Box(a_.x0, min(a_.y0, b_.y0), b_.x1, max(a_.y1, b_.y1)))
+
+
+def rhigh_chain(pc, blk, w, length, nseg, x0, y0, pitch):
+    """An rhigh of w x length as nseg equal segments in series, side by side leftward from the
+    body at (x0, y0), pitch apart. nseg is odd, so the ends are at opposite edges: returns (the
+    first segment's bottom head, the last segment's top head)."""
+    if nseg % 2 == 0:
+        raise ValueError("an rhigh chain needs an odd number of segments: one end below, one above")
+    seg = round(length / nseg / 0.005) * 0.005
+    dev = pc.get("rhigh", w=f"{w:g}u", l=f"{seg:.3f}u", b=0)
+    heads = [res(blk, dev, x0 - k * pitch, y0)[0] for k in range(nseg)]
+    chain(blk.cell, heads)
+    return heads[0][0], heads[-1][1]
+
+
+def write(blk, path, labels=True):
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = blk.cell.copy(blk.cell.name)
+    if labels:
+        probes = getattr(blk, "probes", ())
+        for name, (layer, b) in blk.ports.items():
+            if name in probes:      # a net that benches probe, no port: a text label alone
+                top.add(gdstk.Label(name, (b.cx, b.cy), layer=layer[0], texttype=25))
+                continue
+            label(top, layer, name, b.cx, b.cy)
+            # the pin's shape (the metal's pin datatype): Magic's LEF abstract takes it as the pin
+            top.add(gdstk.rectangle((b.x0, b.y0), (b.x1, b.y1), layer=layer[0], datatype=2))
+    lib.add(top, *top.dependencies(True))
+    # a fixed date in the header: the same script writes the same bytes, so a run's hash of
+    # the GDS names the layout, not the hour it was written
+    lib.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))

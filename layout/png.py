@@ -1,4 +1,7 @@
-"""Usage: layout/png.py build/gds/imapi_core.gds doc/imapi_core.png  (make png)"""
+"""Usage: layout/png.py GDS [GDS ...] PNG [--window x0,y0,x1,y1]  (make png)
+
+One GDS: its top cell drawn alone. Several: their top cells side by side at one scale, each with its
+name and size (the blocks' plot)."""
 
 import argparse
 
@@ -26,36 +29,74 @@ LAYERS = [
 ]
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("gds")
-    ap.add_argument("png")
-    ap.add_argument("--cell", default=None)
-    ap.add_argument("--dpi", type=int, default=110)
-    a = ap.parse_args()
-    lib = gdstk.read_gds(a.gds)
-    cell = [c for c in lib.top_level() if a.cell in (None, c.name)][0]
-    flat = cell.copy(cell.name + "_flat").flatten()
+def top_cell(path, name=None):
+    try:
+        lib = gdstk.read_gds(path)
+    except Exception as error:      # gdstk raises plain errors on a missing or broken file
+        raise SystemExit(f"png.py: cannot read {path}: {error}")
+    cells = [c for c in lib.top_level() if name in (None, c.name)]
+    if not cells:
+        raise SystemExit(f"png.py: {path} has no top cell{' ' + name if name else ''}")
+    return cells[0].copy(cells[0].name + "_flat").flatten(), cells[0].name
+
+
+def draw(ax, flat, name, window=None, labels=True):
     by = {}
     for p in flat.polygons:
         by.setdefault((p.layer, p.datatype), []).append(p.points)
     (x0, y0), (x1, y1) = flat.bounding_box()
-    fig, ax = plt.subplots(figsize=(7, 7 * (y1 - y0) / (x1 - x0) + 0.6))
-    for key, colour, alpha, name in LAYERS:
+    w, h = x1 - x0, y1 - y0
+    if window:
+        x0, y0, x1, y1 = window
+    for key, colour, alpha, lname in LAYERS:
         if key in by:
             ax.add_collection(PolyCollection(by[key], facecolors=colour, edgecolors="none",
-                                             alpha=alpha, label=name))
-    for lab in flat.labels:
-        if lab.texttype == 25:
-            ax.annotate(lab.text, lab.origin, fontsize=6, ha="center", va="center", color="black")
+                                             alpha=alpha, label=lname))
+    if labels:
+        for lab in flat.labels:
+            if lab.texttype == 25:
+                ax.annotate(lab.text, lab.origin, fontsize=6, ha="center", va="center", color="black")
     ax.set_xlim(x0, x1)
     ax.set_ylim(y0, y1)
     ax.set_aspect("equal")
     ax.set_xlabel("um")
-    ax.set_title(f"{cell.name}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
-    ax.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=6)
+    ax.set_title(f"{name}: {w:.1f} x {h:.1f} um", fontsize=8)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("files", nargs="+", metavar="GDS ... PNG")
+    ap.add_argument("--cell", default=None)
+    ap.add_argument("--dpi", type=int, default=110)
+    ap.add_argument("--window", default=None, help="x0,y0,x1,y1 in um: draw only this part (one GDS)")
+    a = ap.parse_args()
+    if len(a.files) < 2:
+        ap.error("give at least one GDS and the PNG")
+    *gds, png = a.files
+    cells = [top_cell(p, a.cell) for p in gds]
+    window = tuple(float(v) for v in a.window.split(",")) if a.window else None
+    if len(cells) == 1:
+        flat, name = cells[0]
+        (x0, y0), (x1, y1) = flat.bounding_box()
+        if window:
+            x0, y0, x1, y1 = window
+        fig, ax = plt.subplots(figsize=(7, 7 * (y1 - y0) / (x1 - x0) + 0.6))
+        draw(ax, flat, name, window)
+        ax.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=6)
+    else:
+        # side by side at one scale: each panel as wide as its cell
+        sizes = [c.bounding_box() for c, _ in cells]
+        widths = [(b[1][0] - b[0][0]) for b in sizes]
+        height = max(b[1][1] - b[0][1] for b in sizes)
+        fig, axes = plt.subplots(1, len(cells), figsize=(10, 10 * height / sum(widths) + 1.2),
+                                 gridspec_kw={"width_ratios": widths})
+        for ax, (flat, name) in zip(axes, cells):
+            draw(ax, flat, name, labels=False)
+            (bx0, by0), _ = flat.bounding_box()
+            ax.set_ylim(by0, by0 + height)
+        axes[-1].legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=6)
     fig.tight_layout()
-    fig.savefig(a.png, dpi=a.dpi)
+    fig.savefig(png, dpi=a.dpi)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import merge_fingers  # noqa: E402
@@ -36,3 +38,54 @@ def test_missing_netlist_fails(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "tools" / "merge_fingers.py"), str(tmp_path / "none.spice"),
                           str(tmp_path / "o.spice")], capture_output=True, text=True)
     assert run.returncode != 0 and "merge_fingers" in run.stderr
+
+
+# rfmode (design review, round four): Magic writes none and netgen ignores it, so the merge gives
+# it back from the schematic, and the merged netlists that the sign-off simulates are read here.
+RF_SCHEMATIC = ROOT / "tests" / "cases" / "rf_schematic.sp"
+
+
+def test_merge_gives_rfmode_back_to_the_rf_device_only():
+    rf = merge_fingers.rf_devices([str(RF_SCHEMATIC)])
+    text, before, after = merge_fingers.merge(case("rf_fingers.spice").splitlines(keepends=True), rf)
+    assert (before, after) == (5, 2)
+    clamp = [line for line in text if line.startswith("X0 ")][0].split()
+    inverter = [line for line in text if line.startswith("X3 ")][0].split()
+    assert "rfmode=1" in clamp and "m=3" in clamp
+    assert not any(w.startswith("rfmode") for w in inverter)
+    assert merge_fingers.lost_rfmode([str(RF_SCHEMATIC)], text) == []
+
+
+def test_lost_rfmode_is_found():
+    lost = merge_fingers.lost_rfmode([str(RF_SCHEMATIC)], case("rf_merged_lost.spice").splitlines())
+    assert len(lost) == 1 and "XMC" in lost[0] and "without rfmode=1" in lost[0]
+
+
+def test_rf_device_missing_from_the_extraction_stops_the_merge(tmp_path):
+    cut = tmp_path / "cut.spice"
+    cut.write_text("".join(line for line in case("rf_fingers.spice").splitlines(keepends=True)
+                           if not line.startswith(("X0 ", "X1 ", "X2 "))))
+    run = subprocess.run([sys.executable, str(ROOT / "tools" / "merge_fingers.py"), str(cut),
+                          str(tmp_path / "o.spice"), "--schematic", str(RF_SCHEMATIC)],
+                         capture_output=True, text=True)
+    assert run.returncode != 0 and "XMC" in run.stderr and "RF card" in run.stderr
+
+
+# Every drawn cell's merged netlist (make extract) against its schematic: a device that the
+# schematic runs on the RF card must run on it in the netlist that the benches simulate.
+DRAWN = {
+    "imapi_core": ["imapi_core", "imapi_esd", "imapi_term", "imapi_amp", "imapi_sf"],
+    "imapi_clamp": ["imapi_clamp"],
+    "imapi_bias": ["imapi_bias"],
+    "imapi_vgb": ["imapi_vgb"],
+    "imapi_vcm": ["imapi_vcm"],
+}
+
+
+@pytest.mark.parametrize("cell", sorted(DRAWN))
+def test_merged_netlists_keep_the_rf_card(cell):
+    merged = ROOT / "build" / "extracted" / f"{cell}_merged.spice"
+    if not merged.exists():
+        pytest.fail(f"{merged} is missing: make extract writes it (make test runs it first)")
+    schematic = [str(ROOT / "ip" / f"{name}.sp") for name in DRAWN[cell]]
+    assert merge_fingers.lost_rfmode(schematic, merged.read_text().splitlines()) == []

@@ -1,7 +1,13 @@
 #!/usr/bin/env python3
-# Usage: merge_fingers.py IN.spice OUT.spice  (make extract; design notes, Sign-off on the extracted core)
+# Usage: merge_fingers.py IN.spice OUT.spice [--schematic FILE ...]
+#   (make extract; design notes, Sign-off on the extracted core)
+# Magic's netlist has one instance a finger; the merge gives each device one instance with m = its
+# fingers. Magic writes no rfmode, and the kit's netgen setup ignores it, so LVS cannot see it lost:
+# with --schematic, every MOS that the schematic runs on the RF card (rfmode=1) gets rfmode=1 back
+# on the merged instance of the same model and terminals, and a schematic RF device that finds no
+# such instance stops the merge (design review, round four: the blocks' extraction and rfmode).
+import argparse
 import re
-import sys
 from collections import OrderedDict
 
 MOS = re.compile(r"^(sg13_(?:lv|hv)_(?:nmos|pmos))$", re.I)
@@ -15,7 +21,32 @@ def number(text: str) -> float:
     return float(m.group(1)) * UNIT[m.group(2)]
 
 
-def merge(lines: list[str]) -> tuple[list[str], int, int]:
+def rf_devices(paths: list[str]) -> list[tuple[str, str, tuple]]:
+    """(file, instance, key) of every MOS with rfmode=1 in the schematic files; the key is the
+    model and terminals with drain and source unordered (the merge orders them)."""
+    found = []
+    for path in paths:
+        try:
+            text = open(path).read()
+        except OSError as error:
+            raise SystemExit(f"merge_fingers: {error}")
+        cell = ""
+        for line in text.splitlines():
+            words = line.split(";")[0].split()
+            if words and words[0].lower() == ".subckt" and len(words) > 1:
+                cell = words[1]
+            if not words or words[0][0] not in "Xx" or len(words) < 6 or not MOS.match(words[5]):
+                continue
+            params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+            if params.get("rfmode", "0") not in ("0", "1"):
+                raise SystemExit(f"merge_fingers: {path}: rfmode is neither 0 nor 1: {line.strip()}")
+            if params.get("rfmode") == "1":
+                d, g, s, b, model = words[1:6]
+                found.append((f"{path} ({cell})", words[0], (model.lower(), tuple(sorted((d, s))), g, b)))
+    return found
+
+
+def merge(lines: list[str], rf: list | None = None) -> tuple[list[str], int, int]:
     out, groups, before = [], OrderedDict(), 0
     cell = ""
     for line in lines:
@@ -30,6 +61,8 @@ def merge(lines: list[str]) -> tuple[list[str], int, int]:
         params = dict(w.split("=", 1) for w in words[6:])
         if "m" in params or "ng" in params and params["ng"] != "1":
             raise SystemExit(f"merge_fingers: a multiplied device is not a finger: {line.strip()}")
+        if "rfmode" in params:
+            raise SystemExit(f"merge_fingers: the extraction already names rfmode: {line.strip()}")
         flip = s < d
         if flip:
             d, s = s, d
@@ -41,6 +74,16 @@ def merge(lines: list[str]) -> tuple[list[str], int, int]:
             groups[key] = (words[0], [])
             out.append(("group", key))
         groups[key][1].append({k: number(v) for k, v in geometry.items()})
+    # the RF card: each schematic device on it names the merged instances with its model and nets
+    rf_keys = {}
+    for where, inst, k in rf or []:
+        hits = [g for g in groups if (g[1], (g[2], g[4]), g[3], g[5]) == k]
+        if not hits:
+            raise SystemExit(f"merge_fingers: {where} {inst} runs on the RF card (rfmode=1), and the "
+                             f"extraction has no {k[0]} with drain/source {k[1][0]}/{k[1][1]}, gate {k[2]}, "
+                             f"bulk {k[3]}")
+        for g in hits:
+            rf_keys[g] = inst
     text = []
     for kind, item in out:
         if kind == "line":
@@ -52,24 +95,54 @@ def merge(lines: list[str]) -> tuple[list[str], int, int]:
         mean = {k: sum(f[k] for f in fingers) / n for k in ("ad", "as", "pd", "ps")}
         words = [name, d, g, s, b, model] + [f"{k}={v}" for k, v in params]
         words += [f"{k}={mean[k]:.6g}" for k in ("ad", "as", "pd", "ps")] + [f"m={n}"]
+        if item in rf_keys:
+            words.append("rfmode=1")
         text.append(" ".join(words) + "\n")
     return text, before, len(groups)
 
 
+def lost_rfmode(schematic: list[str], merged: list[str]) -> list[str]:
+    """The schematic's RF-card devices (rfmode=1) that a merged netlist runs on another card: for
+    each, no instance of its model and terminals, or such an instance without rfmode=1."""
+    lost = []
+    instances = []
+    for line in merged:
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or len(words) < 6 or not MOS.match(words[5]):
+            continue
+        d, g, s, b, model = words[1:6]
+        params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+        instances.append(((model.lower(), tuple(sorted((d, s))), g, b), params.get("rfmode") == "1"))
+    for where, inst, key in rf_devices(schematic):
+        hits = [rf for k, rf in instances if k == key]
+        if not hits:
+            lost.append(f"{where} {inst}: no {key[0]} with these terminals in the merged netlist")
+        elif not all(hits):
+            lost.append(f"{where} {inst}: merged without rfmode=1 (the lv card with no junction resistance)")
+    return lost
+
+
 def main() -> None:
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: merge_fingers.py IN.spice OUT.spice")
+    ap = argparse.ArgumentParser(description="merge an extraction's MOS fingers; restore rfmode")
+    ap.add_argument("inp", metavar="IN.spice")
+    ap.add_argument("out", metavar="OUT.spice")
+    ap.add_argument("--schematic", nargs="+", default=[], metavar="FILE",
+                    help="the cell's schematic files: their rfmode=1 devices get rfmode=1 back")
+    args = ap.parse_args()
     try:
-        lines = open(sys.argv[1]).readlines()
+        lines = open(args.inp).readlines()
     except OSError as error:
         raise SystemExit(f"merge_fingers: {error}")
     if not any(line.lower().startswith(".ends") for line in lines):
-        raise SystemExit(f"merge_fingers: {sys.argv[1]} has no .ends (truncated?)")
-    text, before, after = merge(lines)
-    head = f"* generated by tools/merge_fingers.py from {sys.argv[1]}: {before} MOS fingers as {after} instances\n"
-    with open(sys.argv[2], "w") as f:
-        f.write(head + "".join(line for line in text if not line.startswith("* imapi_core, extracted")))
-    print(f"merge_fingers: {before} MOS fingers as {after} instances -> {sys.argv[2]}")
+        raise SystemExit(f"merge_fingers: {args.inp} has no .ends (truncated?)")
+    rf = rf_devices(args.schematic)
+    text, before, after = merge(lines, rf)
+    nrf = sum(1 for line in text if line.rstrip().endswith(" rfmode=1"))
+    head = (f"* generated by tools/merge_fingers.py from {args.inp}: {before} MOS fingers as {after} "
+            f"instances, {nrf} of them given rfmode=1 back from the schematic\n")
+    with open(args.out, "w") as f:
+        f.write(head + "".join(line for line in text if not re.match(r"\* \S+, extracted by Magic", line)))
+    print(f"merge_fingers: {before} MOS fingers as {after} instances, {nrf} with rfmode=1 -> {args.out}")
 
 
 if __name__ == "__main__":
