@@ -56,6 +56,16 @@ def test_merge_gives_rfmode_back_to_the_rf_device_only():
     assert merge_fingers.lost_rfmode([str(RF_SCHEMATIC)], text) == []
 
 
+def test_merged_instances_take_the_schematic_names(tmp_path):
+    out = tmp_path / "o.spice"
+    run = subprocess.run([sys.executable, str(ROOT / "tools" / "merge_fingers.py"),
+                          str(ROOT / "tests" / "cases" / "rf_fingers.spice"), str(out),
+                          "--schematic", str(RF_SCHEMATIC)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    names = [line.split()[0] for line in out.read_text().splitlines() if line.startswith("X")]
+    assert names == ["XMC", "XMN", "X5"]      # the resistor keeps the extraction's name
+
+
 def test_lost_rfmode_is_found():
     lost = merge_fingers.lost_rfmode([str(RF_SCHEMATIC)], case("rf_merged_lost.spice").splitlines())
     assert len(lost) == 1 and "XMC" in lost[0] and "without rfmode=1" in lost[0]

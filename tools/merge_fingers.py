@@ -4,8 +4,11 @@
 # Magic's netlist has one instance a finger; the merge gives each device one instance with m = its
 # fingers. Magic writes no rfmode, and the kit's netgen setup ignores it, so LVS cannot see it lost:
 # with --schematic, every MOS that the schematic runs on the RF card (rfmode=1) gets rfmode=1 back
-# on the merged instance of the same model and terminals, and a schematic RF device that finds no
-# such instance stops the merge (design review, round four: the blocks' extraction and rfmode).
+# on the merged instance of the same model and terminals, every other MOS runs without it (the
+# schematic decides, whatever the extraction names), and a schematic RF device that finds no such
+# instance stops the merge (design review, round four: the blocks' extraction and rfmode). A merged
+# instance that is its cell's only device of its model and terminals, as its schematic device is,
+# takes that device's name, so that benches probe it as in the schematic (@n.xdut.xv.xp3...).
 import argparse
 import re
 from collections import OrderedDict
@@ -21,9 +24,9 @@ def number(text: str) -> float:
     return float(m.group(1)) * UNIT[m.group(2)]
 
 
-def rf_devices(paths: list[str]) -> list[tuple[str, str, tuple]]:
-    """(file, instance, key) of every MOS with rfmode=1 in the schematic files; the key is the
-    model and terminals with drain and source unordered (the merge orders them)."""
+def schematic_devices(paths: list[str]) -> list[tuple[str, str, str, tuple, bool]]:
+    """(file, subcircuit, instance, key, rf) of every MOS in the schematic files; the key is the
+    model and terminals with drain and source unordered (the merge orders them), rf its rfmode=1."""
     found = []
     for path in paths:
         try:
@@ -40,13 +43,21 @@ def rf_devices(paths: list[str]) -> list[tuple[str, str, tuple]]:
             params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
             if params.get("rfmode", "0") not in ("0", "1"):
                 raise SystemExit(f"merge_fingers: {path}: rfmode is neither 0 nor 1: {line.strip()}")
-            if params.get("rfmode") == "1":
-                d, g, s, b, model = words[1:6]
-                found.append((f"{path} ({cell})", words[0], (model.lower(), tuple(sorted((d, s))), g, b)))
+            d, g, s, b, model = words[1:6]
+            found.append((path, cell, words[0], (model.lower(), tuple(sorted((d, s))), g, b),
+                          params.get("rfmode") == "1"))
     return found
 
 
-def merge(lines: list[str], rf: list | None = None) -> tuple[list[str], int, int]:
+def rf_devices(paths: list[str]) -> list[tuple[str, str, tuple]]:
+    """(where, instance, key) of every MOS with rfmode=1 in the schematic files."""
+    return [(f"{path} ({cell})", inst, key) for path, cell, inst, key, rf in schematic_devices(paths) if rf]
+
+
+def merge(lines: list[str], rf: list | None = None, names: dict | None = None) -> tuple[list[str], int, int]:
+    """Merge the fingers of lines; rf: rf_devices() of the schematic; names: {(cell, key): instance}
+    of schematic devices that are alone with their key in their cell, whose merged instance takes
+    the schematic's name (so that a bench probes it as in the schematic)."""
     out, groups, before = [], OrderedDict(), 0
     cell = ""
     for line in lines:
@@ -61,8 +72,10 @@ def merge(lines: list[str], rf: list | None = None) -> tuple[list[str], int, int
         params = dict(w.split("=", 1) for w in words[6:])
         if "m" in params or "ng" in params and params["ng"] != "1":
             raise SystemExit(f"merge_fingers: a multiplied device is not a finger: {line.strip()}")
-        if "rfmode" in params:
-            raise SystemExit(f"merge_fingers: the extraction already names rfmode: {line.strip()}")
+        # the card is the schematic's: an rfmode that the extraction names is set aside (signoff's
+        # extraction marks fingers by their gate net, which two devices can share)
+        if params.pop("rfmode", "0") not in ("0", "1"):
+            raise SystemExit(f"merge_fingers: rfmode is neither 0 nor 1: {line.strip()}")
         flip = s < d
         if flip:
             d, s = s, d
@@ -84,12 +97,22 @@ def merge(lines: list[str], rf: list | None = None) -> tuple[list[str], int, int
                              f"bulk {k[3]}")
         for g in hits:
             rf_keys[g] = inst
+    # the schematic's names, where a cell's device and its merged instance are each alone with
+    # their model and terminals, and the name is free
+    used = {line.split()[0].lower() for line in lines if line.split() and line.split()[0][0] in "XxCcRr"}
+    rename = {}
+    for (cell, k), inst in (names or {}).items():
+        hits = [g for g in groups if g[0] == cell.lower() and (g[1], (g[2], g[4]), g[3], g[5]) == k]
+        if len(hits) == 1 and inst.lower() not in used:
+            rename[hits[0]] = inst
+            used.add(inst.lower())
     text = []
     for kind, item in out:
         if kind == "line":
             text.append(item)
             continue
         name, fingers = groups[item]
+        name = rename.get(item, name)
         _, model, d, g, s, b, params = item
         n = len(fingers)
         mean = {k: sum(f[k] for f in fingers) / n for k in ("ad", "as", "pd", "ps")}
@@ -135,8 +158,13 @@ def main() -> None:
         raise SystemExit(f"merge_fingers: {error}")
     if not any(line.lower().startswith(".ends") for line in lines):
         raise SystemExit(f"merge_fingers: {args.inp} has no .ends (truncated?)")
-    rf = rf_devices(args.schematic)
-    text, before, after = merge(lines, rf)
+    devices = schematic_devices(args.schematic)
+    rf = [(f"{path} ({cell})", inst, key) for path, cell, inst, key, is_rf in devices if is_rf]
+    count = {}
+    for _, cell, _, key, _ in devices:
+        count[(cell, key)] = count.get((cell, key), 0) + 1
+    names = {(cell, key): inst for _, cell, inst, key, _ in devices if count[(cell, key)] == 1}
+    text, before, after = merge(lines, rf, names)
     nrf = sum(1 for line in text if line.rstrip().endswith(" rfmode=1"))
     head = (f"* generated by tools/merge_fingers.py from {args.inp}: {before} MOS fingers as {after} "
             f"instances, {nrf} of them given rfmode=1 back from the schematic\n")

@@ -24,6 +24,6 @@ file is made at run time from a good one here.
 - `ac_post_log_without_bw.log`: an ac post log that prints gain_db and no bw_ghz; test_datasheet, test_missing_figure.
 - `rc_tr_ac.sp`: deck, an RC low pass's tr_ac.raw over the model bench's sweep; test_model_fit, test_truncated_raw_fails_the_bench.
 - `core_fingers.spice`: an extracted core cell with MOS fingers to merge, one reversed, one of another width; test_merge_fingers (all three tests).
-- `rf_fingers.spice`: an extracted clamp with three fingers of an RF-card device (one reversed) and two of a plain one, no rfmode; test_merge_fingers (rfmode tests).
+- `rf_fingers.spice`: an extracted clamp with three fingers of an RF-card device (one reversed) and two of a plain one, rfmode=1 named on one finger of each; test_merge_fingers (rfmode tests).
 - `rf_schematic.sp`: its schematic, the clamp device with rfmode=1; test_merge_fingers (rfmode tests).
 - `rf_merged_lost.spice`: rf_fingers.spice merged with rfmode dropped; test_merge_fingers, test_lost_rfmode_is_found.
