@@ -48,7 +48,7 @@ RF_SCHEMATIC = ROOT / "tests" / "cases" / "rf_schematic.sp"
 def test_merge_gives_rfmode_back_to_the_rf_device_only():
     rf = merge_fingers.rf_devices([str(RF_SCHEMATIC)])
     text, before, after = merge_fingers.merge(case("rf_fingers.spice").splitlines(keepends=True), rf)
-    assert (before, after) == (5, 2)
+    assert (before, after) == (7, 3)
     clamp = [line for line in text if line.startswith("X0 ")][0].split()
     inverter = [line for line in text if line.startswith("X3 ")][0].split()
     assert "rfmode=1" in clamp and "m=3" in clamp
@@ -63,7 +63,8 @@ def test_merged_instances_take_the_schematic_names(tmp_path):
                           "--schematic", str(RF_SCHEMATIC)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     names = [line.split()[0] for line in out.read_text().splitlines() if line.startswith("X")]
-    assert names == ["XMC", "XMN", "X5"]      # the resistor keeps the extraction's name
+    # the resistor keeps the extraction's name; XA1 and XA2 get a finger each
+    assert names == ["XMC", "XMN", "XA1", "XA2", "X5"]
 
 
 def test_lost_rfmode_is_found():
