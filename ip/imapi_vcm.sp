@@ -23,7 +23,7 @@ XM1  x vg VCM VCM sg13_lv_pmos w=96u l=0.13u ng=16 rfmode=1     ; follower, 0.75
 XNX  x NBIAS VSS VSS sg13_lv_nmos w=16u l=0.26u ng=8 rfmode=1   ; 8 units: I1 = 0.75 mA
 XM2  VCM x VSS VSS sg13_lv_nmos w=160u l=0.13u ng=40 rfmode=1   ; shunt: wide for a low V_GS, so x sits low and XM1 keeps its V_SD
 * decoupling, damped
-XRD  VCM cd VSS rppd w=20u l=1.9u b=0                  ; 28 ohm: damps the follower's inductive output against XCD (vcmz bench)
+XRD  VCM cd VSS rppd w=20u l=1.6u b=0                  ; 24 ohm: damps the follower's inductive output against XCD (vcmz, vcmstep benches)
 XCD  cd VSS cap_cmim w=64u l=64u m=2                   ; 12 pF: the driver's impedance above its own corner
 * power-down (PD high): the divider's foot opens (vg rises to VDD, XM1 off), XP3's gate line goes
 * to VDD and x to VSS (XM2 off); NBIAS is at VSS from the bias block (XNPB, XNX off)
