@@ -1,5 +1,4 @@
-#!/usr/bin/env python3
-"""Usage: layout/imapi_vgb.py [--out build/gds] [--build build/layout_vgb]
+"""Usage: layout/imapi_vgb.py [--out build/gds] [--build build/layout]  (make gds)
 
 imapi_vgb (VGB PD VDD VSS), the pair's gate bias, bottom to top: the beta multiplier's NMOS
 (XQN1 among XQN2, common centroid, end dummies) with XQR beside it; the start-up and power-down
@@ -448,7 +447,7 @@ def build(pc):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", default="build/gds")
-    ap.add_argument("--build", default="build/layout_vgb")
+    ap.add_argument("--build", default="build/layout")
     args = ap.parse_args()
     os.makedirs(args.out, exist_ok=True)
     pc = kit.PCells(args.build)
