@@ -100,3 +100,16 @@ def test_merged_netlists_keep_the_rf_card(cell):
         pytest.fail(f"{merged} is missing: make extract writes it (make test runs it first)")
     schematic = [str(ROOT / "ip" / f"{name}.sp") for name in DRAWN[cell]]
     assert merge_fingers.lost_rfmode(schematic, merged.read_text().splitlines()) == []
+
+
+def test_floating_nets_leave_by_kron_reduction():
+    text, n = merge_fingers.drop_floating(case("floating_body.spice").splitlines(keepends=True))
+    assert n == 2
+    assert not any(line.startswith("Rfloat") or "body" in line.split()[1:3] for line in text
+                   if line.startswith(("C", "R")))
+    caps = {tuple(sorted(line.split()[1:3])): merge_fingers.number(line.split()[3])
+            for line in text if line.startswith("Cw")}
+    assert caps[("A", "B")] == pytest.approx(1.8e-15 + 0.4e-15 * 0.4e-15 / 1.8e-15, rel=1e-5)
+    assert caps[("A", "VSS")] == pytest.approx(0.4e-15 / 1.8, rel=1e-5)
+    assert caps[("B", "VSS")] == pytest.approx(0.4e-15 / 1.8, rel=1e-5)
+    assert any(line.startswith("X0 ") for line in text) and text[-1].startswith(".ends")

@@ -128,7 +128,7 @@ def plot_s11(run):
         ax.axvspan(12, 100, color="0.9")
         ax.set_xlim(0.01, 20)
         ax.set_ylim(top=-5)
-        ax.set_title(f"|S{k + 1}{k + 1}| at {['PADP', 'PADN'][k]}, extracted core", fontsize=9)
+        ax.set_title(f"|S{k + 1}{k + 1}| at {['PADP', 'PADN'][k]}, extracted", fontsize=9)
         ax.set_xlabel("GHz")
         ax.grid(True, which="both", lw=0.3)
     axes[0].set_ylabel("dB")
@@ -260,7 +260,7 @@ def plot_hd3(run, sweep=None):
         what.append("model: model bench")
     ax.axhline(-40, color="r", ls="--", lw=0.8)
     ax.axvline(0.5, color="r", ls=":", lw=0.8)
-    ax.set_title("HD3 at 1 GHz against V_a, extracted core", fontsize=9)
+    ax.set_title("HD3 at 1 GHz against V_a, extracted", fontsize=9)
     ax.set_xlabel("V_a (Vppd)")
     ax.set_ylabel("dBc")
     ax.grid(True, lw=0.3)
@@ -293,7 +293,7 @@ def plot_eye(run):
         ax.plot(x, vg[k * n:(k + 1) * n], color="tab:blue", lw=0.4, alpha=0.35)
     ax.axvline(T * 1e12, color="r", ls=":", lw=0.8)
     f = run.figures("eyetr", "tt")
-    ax.set_title(f"PAM4 eye, V(OUTP,OUTN), extracted core, tt: RLM {f.get('rlm', float('nan')):.3f}, "
+    ax.set_title(f"PAM4 eye, V(OUTP,OUTN), extracted, tt: RLM {f.get('rlm', float('nan')):.3f}, "
                  f"least eye {f.get('eye_min_mv', float('nan')):.0f} mV", fontsize=8)
     ax.set_xlabel("ps (two symbols, 14 GBd)")
     ax.set_ylabel("mV")
@@ -392,7 +392,7 @@ def modes(run, folder):
     """The Modes section's generated part: the power-down rows per corner, the wake-up plot, fast and hot."""
     cmd = "`python3 tools/datasheet.py --run " + str(run.folder) + "` (`make datasheet`)"
     out = [MODES_BEGIN, "", f"Drawn by {cmd} from the run made by {run.by}.", "",
-           "Power-down and wake-up at each corner (pd and wake benches, extracted core; power-down with "
+           "Power-down and wake-up at each corner (pd and wake benches, extracted; power-down with "
            "IREF's source off, the wake-up from the power-down operating point with IREF on):", ""]
     out += corner_table(run, MODES_TABLE) + [""]
     path, c = plot_wake(run)
@@ -469,7 +469,7 @@ def main():
     out += ["Levels at rest (the operating points of the startup and hd3 benches, 100 uA into IREF, "
             "pads on their 50 ohm sources through 1 uF):", ""]
     out += dc_table(run) + [""]
-    out += ["Figures at each corner (the benches' printed figures, extracted core; '-' where the row is "
+    out += ["Figures at each corner (the benches' printed figures, extracted; '-' where the row is "
             "judged at tt only):", ""]
     out += corner_table(run, CORNER_TABLE) + [""]
     out += ["The ESD event at each corner (esd bench, all four cases; the gates and P2 as the extremes over "
@@ -477,10 +477,10 @@ def main():
     out += corner_table(run, ESD_TABLE) + [""]
     plots = [
         (plot_s11, "S11 of both pads, 10 MHz to 12 GHz (grey: outside the row's band), every corner, "
-                   "extracted core with the pad model; the row's limit dashed."),
-        (plot_gain, "Differential gain V(OUTP,OUTN)/V_a and group delay, every corner, extracted core, "
+                   "extracted, with the pad model; the row's limit dashed."),
+        (plot_gain, "Differential gain V(OUTP,OUTN)/V_a and group delay, every corner, extracted, "
                     "100 fF on each output; the gain window and 8 GHz marked."),
-        (plot_noise, "Differential output noise density, every corner, extracted core; the row integrates "
+        (plot_noise, "Differential output noise density, every corner, extracted; the row integrates "
                      "it from 10 MHz to 14 GHz (shaded) over the 100 MHz gain."),
     ]
     for fn, caption in plots:
@@ -504,7 +504,7 @@ def main():
         if "model" in run.benches:
             src.append("the Verilog-A model from the model bench of the sign-off run")
         out += [f"![{path.stem}]({path.name})", "",
-                "*HD3 at 1 GHz against the amplitude V_a, every corner, extracted core: " + "; ".join(src)
+                "*HD3 at 1 GHz against the amplitude V_a, every corner, extracted: " + "; ".join(src)
                 + ". The row's -40 dBc holds at 500 mVppd (dotted); 1.0 Vppd is the PAM4 row's amplitude.*", ""]
     else:
         (DOC / "ds_hd3.png").unlink(missing_ok=True)

@@ -88,6 +88,11 @@ def worst_of(row):
     return f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "not measured"
 
 
+# the cells of signoff/imapi.toml as the results' netlist line names them
+BLOCK_NAMES = {"imapi_core": "the core", "imapi_clamp": "the rail clamp", "imapi_bias": "the bias mirror",
+               "imapi_vgb": "the gate bias", "imapi_vcm": "the VCM driver", "imapi_padind": "the pad models"}
+
+
 def commit_of(by):
     """The commit (and any '(with uncommitted changes)') that made_by names."""
     return re.search(r"at commit (\w+(?: \(with uncommitted changes\))?)", by).group(1)
@@ -127,13 +132,21 @@ def main():
     pend = pending_keys()
     config = tomllib.loads((ROOT / "signoff" / "imapi.toml").read_text())
     drawn = {c["name"] for c in config.get("cell", []) if c.get("layout")}
-    core = "extracted core" if "imapi_core" in drawn else "schematic"
+    cells = config["library"]["cells"]
+    unknown = [c for c in cells if c not in BLOCK_NAMES]
+    if unknown:
+        fail(f"signoff/imapi.toml lists cells that this tool cannot name: {', '.join(unknown)}")
+    on_layout = [BLOCK_NAMES[c] for c in cells if c in drawn]
+    on_schematic = [BLOCK_NAMES[c] for c in cells if c not in drawn]
+    core = "extracted" if on_layout else "schematic"
+    text = f"Netlist: '{core}' is imapi_top with "
+    if on_layout:
+        text += f"{', '.join(on_layout)} from their layouts (capacitance extraction, fingers merged)"
+    if on_schematic:
+        text += (" and " if on_layout else "") + f"{', '.join(on_schematic)}, not drawn, as schematics"
+    text += "; 'model' is the Verilog-A model."
 
-    out = [BEGIN, "", f"Made by {by}; the table itself is spec/table.md.", "",
-           f"Netlist: '{core}' is imapi_top with the core "
-           + ("from its layout (capacitance extraction)" if core != "schematic" else "as schematic")
-           + ", and the blocks outside it (pad models, VCM driver, gate bias, bias, rail clamp), which are never "
-           "drawn, as schematics; 'model' is the Verilog-A model.", "",
+    out = [BEGIN, "", f"Made by {by}; the table itself is spec/table.md.", "", text, "",
            "| row | limit | worst | at | netlist | state |", "|---|---|---|---|---|---|"]
     for row in rows:
         lim = by_about.get(row["Row"].replace("\\|", "|"))
@@ -158,8 +171,9 @@ def main():
         out.append(f"| T-coil variant: {lim['name']} (own row) | {row['Limit']} {row['Unit']} | {worst} "
                    f"| {row['Where'] or '-'} | T-coil variant, schematic | {state} |")
     out += ["", f"The T-coil variant's rows (the project's own, at the specification's limits) are from {tby}; "
-            "the variant is not drawn, its core carries the pi core's extracted wiring as capacitors "
-            "(datasheet, T-coil variant).", "", END]
+            "the variant's own network and core are not drawn (its core carries the pi core's extracted wiring "
+            "as capacitors) and the blocks that it shares with the pi are their extractions (datasheet, T-coil "
+            "variant).", "", END]
 
     # the README and the datasheet carry the same table
     docs = {path: path.read_text() for path in (ROOT / "README.md", ROOT / "doc" / "datasheet.md")

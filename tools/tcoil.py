@@ -154,7 +154,7 @@ def plot(pi, tc):
         ax.grid(True, which="both", lw=0.3)
     a_s.legend(fontsize=7)
     fig_.tight_layout(rect=(0, 0.05, 1, 1))
-    fig_.text(0.01, 0.005, f"signoff run signoff/imapi.toml (π, extracted core) and signoff/imapi_tcoil.toml "
+    fig_.text(0.01, 0.005, f"signoff run signoff/imapi.toml (π, extracted) and signoff/imapi_tcoil.toml "
               f"(T-coil, schematic), commit {pi.commit}; sparam and ac benches", fontsize=6, color="0.35",
               ha="left", va="bottom")
     path = DOC / "ds_tcoil.png"
@@ -184,8 +184,9 @@ def main():
         fail(f"{SHEET.relative_to(ROOT)} has no T-coil comparison markers")
     path = plot(pi, tc)
     out = [BEGIN, "",
-           f"Drawn by `python3 tools/tcoil.py` (`make tcoil`) from {pi.by} (the π, extracted core) and "
-           f"{tc.by} (the T-coil variant, schematic with the π core's extracted wiring as capacitors). "
+           f"Drawn by `python3 tools/tcoil.py` (`make tcoil`) from {pi.by} (the π, extracted) and "
+           f"{tc.by} (the T-coil variant: its network and core as schematics, the core with the π core's extracted "
+           "wiring as capacitors, the blocks that it shares with the π extracted). "
            "Each cell is the bench's printed figure at that corner; S11 is the worse of the two pads; "
            f"'> {CROSS_TO:g}' where S11 stays under -10 dB up to {CROSS_TO:g} GHz; the gates' ESD "
            "figures are the highest and lowest over both pads and polarities.", ""]
@@ -196,7 +197,7 @@ def main():
             "nothing is drawn):", ""]
     out += inductance_rows() + [""]
     out += [f"![{path.stem}]({path.name})", "",
-            "*|S11| at PADP from 10 MHz to 40 GHz and the differential gain, π (black, extracted core) and "
+            "*|S11| at PADP from 10 MHz to 40 GHz and the differential gain, π (black, extracted) and "
             "T-coil (red, schematic) at tt (solid) and ss_hot (dashed); the rows' -10 dB to 12 GHz and "
             "8 GHz dotted.*", "", END]
     SHEET.write_text(results.splice(text, BEGIN, END, out))

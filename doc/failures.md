@@ -525,3 +525,45 @@ with the power-down blocks uncommitted; still 0.61 V inside the row). Cause: a l
 nothing holds in an unpowered test follows whatever gate capacitance couples it to VDD. Fix: XSP's
 gate back on VSS, and a small PMOS XSE (0.5 x 0.13 um) in series whose gate is PD; PD then loads
 about 16 fF, and the back swing reads -1.297 V again, as before the power-down work.
+
+## VCM driver drawn: vcm_z 20.3 and 21.0 ohm at ss_cold and ss_hot (signoff run signoff/imapi_vcm.toml)
+
+The first drawing of the VCM driver read worst abs(Z(VCM)) of 19.18, 20.31, 20.98, 18.56 and
+17.43 ohm at tt, ss_cold, ss_hot, ss_hot_bcs and ff_cold (the block's own row, at most 20 ohm,
+1 mA AC into VCM with the two terminations on it and their far ends open), and its schematic
+already missed at ss_hot (20.38 ohm). Cause: with the far ends open nothing on the pad side damps
+the follower's inductive output against the 12 pF, which the top's vcmz bench never shows (P2 is
+loaded there through the pi stages even with the pads lifted: 17.4 ohm at ss_hot); the drawing
+adds about 0.6 ohm (x's 30 fF of wiring +0.2, the output devices as single fingers +0.17, pg's
+wiring +0.06, VCM's 145 fF -0.2, schematic trials). Fix: the damping resistor XRD from 28 to
+24 ohm (rppd l 1.9 to 1.6 um): the drawn driver then reads 17.3 ohm at tt and 18.9 ohm at
+ss_hot, and on the schematic the top's vcmstep ring stays at 0.1 % at ss_hot.
+
+## Rail clamp drawn: TopMetal2 straps over 30 um wide (DRC, Slt.c.TM2)
+
+The clamp's first VDD and VSS straps were 34 um of TopMetal2, and the kit's deck asks a TopMetal2
+shape wider than 30 um to be slit. Fix: straps of 28 um (16.8 A of the ESD width rule each).
+
+## Gate bias drawn: mirror gate bars open, rail columns 1.9 um apart (DRC and LVS)
+
+The mirrors' gate bars first stopped short of the via pad under their last stripe: an M1.b notch
+of 0.045 um, and LVS saw the bars as nets of their own. Fix: each bar runs on under that stripe.
+The replica ring's VSS column stood 0.05 um from the t bus on Metal2 (M2.b): its Metal2 to Metal5
+levels moved above the bus. Two VSS rail columns 1.9 um apart broke TopVia2 and TopMetal1 spacing
+(TV2.b, TM1.b): the start-up devices' tie strip now joins the last XQN row's column on Metal1.
+
+## Drawn blocks: the merge refused signoff's extraction of the clamp ("already names rfmode")
+
+signoff's extraction of the clamp wrote rfmode=1 on its fingers (it marks them by their gate
+net), and the finger merge, written for Magic's netlist that names none, stopped on it; an
+extraction that marks fingers by gate net would also mark a plain device that shares the gate
+(the VCM driver's XNPB and XNX share NBIAS). Fix: the merge sets the extraction's rfmode aside and
+takes the card from the schematic, and a test reads every merged netlist for it.
+
+## Bias mirror drawn: IREF and PD shorted to VSS (signoff run signoff/imapi_bias.toml --only drc,lvs)
+
+The first drawing ran IREF on Metal1 across the substrate-tie ring to the link's head, and put
+XOB's one-finger gate tab on the source stripe that runs down to the ring: LVS found IREF and PD
+shorted to VSS (the substrate's net), and DRC two Metal1 spacings at the diode's tab. Fix: IREF
+crosses the ring on Metal2, XOB's tab stands 0.25 um to the drain side of its finger, and the
+diode's drain and gate tab are one Metal1 shape.

@@ -27,3 +27,4 @@ file is made at run time from a good one here.
 - `rf_fingers.spice`: an extracted clamp with three fingers of an RF-card device (one reversed) and two of a plain one, rfmode=1 named on one finger of each; test_merge_fingers (rfmode tests).
 - `rf_schematic.sp`: its schematic, the clamp device with rfmode=1; test_merge_fingers (rfmode tests).
 - `rf_merged_lost.spice`: rf_fingers.spice merged with rfmode dropped; test_merge_fingers, test_lost_rfmode_is_found.
+- `floating_body.spice`: two floating resistor-body nets (Rfloat) among capacitors, with the values that Kron reduction leaves; test_merge_fingers, test_floating_nets_leave_by_kron_reduction.
