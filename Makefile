@@ -114,17 +114,18 @@ build/gds/%.gds: layout/%.py $(KITPY) | venv
 # stages' hv devices); merged, the same circuit has 23 MOS instances and an hd3 transient runs in
 # seconds. signoff extract runs Magic and the match of each cell (its own configuration: the
 # core's, signoff/imapi_core.toml; a block's names its merged netlist in the variable merged,
-# which is empty here since this target writes it); tools/merge_fingers.py merges the fingers and
-# gives rfmode=1 back to the devices that the schematic runs on the RF card.
+# which is empty here since this target writes it); tools/merge_fingers.py merges the fingers, gives
+# rfmode=1 back to the devices that the schematic runs on the RF card, and takes the resistor bodies'
+# floating nets out by Kron reduction (design notes, The drawn blocks).
 CORE_SP := ip/imapi_core.sp ip/imapi_esd.sp ip/imapi_term.sp ip/imapi_amp.sp ip/imapi_sf.sp
 MERGED  := $(DRAWN:%=build/extracted/%_merged.spice)
 extract: $(MERGED)
-build/extracted/imapi_core_merged.spice: build/gds/imapi_core.gds $(CORE_SP) signoff/imapi_core.toml tools/merge_fingers.py
+build/extracted/imapi_core_merged.spice: build/gds/imapi_core.gds $(CORE_SP) signoff/imapi_core.toml tools/merge_fingers.py | venv
 	signoff extract signoff/imapi_core.toml imapi_core
-	$(PYTHON) tools/merge_fingers.py build/extracted/imapi_core.spice $@ --schematic $(CORE_SP)
-build/extracted/%_merged.spice: build/gds/%.gds ip/%.sp signoff/%.toml tools/merge_fingers.py
+	$(VPY) tools/merge_fingers.py build/extracted/imapi_core.spice $@ --schematic $(CORE_SP) --gds $<
+build/extracted/%_merged.spice: build/gds/%.gds ip/%.sp signoff/%.toml tools/merge_fingers.py | venv
 	signoff extract signoff/$*.toml $* -D merged=
-	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@ --schematic ip/$*.sp
+	$(VPY) tools/merge_fingers.py build/extracted/$*.spice $@ --schematic ip/$*.sp --gds $<
 
 # The LEF abstracts (Magic's lef write from each GDS, layout/lef.tcl): pins on the ports' metal
 # (their pin shapes), obstructions over the rest; each kind-analog configuration checks its own.

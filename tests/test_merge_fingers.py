@@ -113,3 +113,19 @@ def test_floating_nets_leave_by_kron_reduction():
     assert caps[("A", "VSS")] == pytest.approx(0.4e-15 / 1.8, rel=1e-5)
     assert caps[("B", "VSS")] == pytest.approx(0.4e-15 / 1.8, rel=1e-5)
     assert any(line.startswith("X0 ") for line in text) and text[-1].startswith(".ends")
+
+
+def test_only_resistor_bodies_leave(tmp_path):
+    """A body's net is named after its lower-left corner; a floating wire that is no body stays."""
+    import gdstk
+    lib = gdstk.Library()
+    cell = lib.new_cell("cell")
+    cell.add(gdstk.rectangle((47.0, 21.2), (51.0, 21.7), layer=128, datatype=0))
+    lib.write_gds(str(tmp_path / "cell.gds"))
+    bodies = merge_fingers.body_nets(str(tmp_path / "cell.gds"), "cell")
+    assert bodies == {"net_47_21_2"}
+    lines = case("floating_body.spice").replace("body2", "wire").replace(" body ", " net_47_21_2 ")
+    text, n = merge_fingers.drop_floating(lines.splitlines(keepends=True), bodies)
+    assert n == 1
+    assert any(line.startswith("Rfloat") and " wire " in line for line in text)
+    assert not any("net_47_21_2" in line for line in text if not line.startswith("*"))

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Usage: merge_fingers.py IN.spice OUT.spice [--schematic FILE ...]
+# Usage: merge_fingers.py IN.spice OUT.spice [--schematic FILE ...] [--gds CELL.gds]
 #   (make extract; design notes, Sign-off on the extracted core)
 # Magic's netlist has one instance a finger; the merge gives each device one instance with m = its
 # fingers. Magic writes no rfmode, and the kit's netgen setup ignores it, so LVS cannot see it lost:
@@ -9,8 +9,8 @@
 # instance stops the merge (design review, round four: the blocks' extraction and rfmode). A merged
 # device of a leaf cell takes its schematic name, so that benches probe it as in the schematic
 # (@n.xdut.xv.xp3...); where several schematic devices share model and terminals (a replica drawn
-# as two instances), their fingers are shared out again, one instance a device. Floating nets (the
-# resistor bodies, on 1e15 ohm) leave the capacitance network by exact Kron reduction.
+# as two instances), their fingers are shared out again, one instance a device. With --gds, the
+# resistor bodies' floating nets (on 1e15 ohm) leave the capacitance network by exact Kron reduction.
 import argparse
 import re
 from collections import OrderedDict
@@ -153,16 +153,42 @@ def lost_rfmode(schematic: list[str], merged: list[str]) -> list[str]:
     return lost
 
 
-def drop_floating(lines: list[str]) -> tuple[list[str], int]:
-    """Eliminate the extraction's floating nets (a net held only by an Rfloat of 1e15 ohm to 0 and
-    capacitors: the bodies of the poly resistors, which Magic extracts as nets of their own) by
-    Kron reduction of the capacitance network: one net at a time, its capacitors c_i to its
-    neighbours i give way to c_i c_j / sum(c) between each two neighbours i, j. For the transients
-    and AC analyses of the benches this is exact (the net's charge is conserved; only the 1e15
-    ohm's time constant of about a second is lost), and it takes the nets whose only conductance is
-    1e-15 S out of the matrix, where they slowed every transient several-fold. Returns the lines of
-    one subcircuit and the count of nets eliminated."""
+# the poly resistors' body layers (PolyRes, and the resistor marker): Magic names a body's net
+# after the body's lower-left corner, net_X_Y with '_' for the decimal point
+BODY_LAYERS = {(128, 0), (52, 0)}
+
+
+def body_nets(gds: str, cell: str) -> set[str]:
+    """The net names that Magic gives the resistor bodies of CELL in GDS."""
+    import gdstk                    # in the venv; only this option needs it
+    try:
+        lib = gdstk.read_gds(gds)
+    except Exception as error:      # gdstk raises plain errors on a missing or broken file
+        raise SystemExit(f"merge_fingers: cannot read {gds}: {error}")
+    tops = [c for c in lib.cells if c.name == cell]
+    if not tops:
+        raise SystemExit(f"merge_fingers: {gds} has no cell {cell}")
+    flat = tops[0].copy(cell + "_flat").flatten()
+
+    def fmt(v: float) -> str:
+        return f"{round(v, 3):g}".replace(".", "_").replace("-", "n")
+    return {f"net_{fmt(p.bounding_box()[0][0])}_{fmt(p.bounding_box()[0][1])}"
+            for p in flat.polygons if (p.layer, p.datatype) in BODY_LAYERS}
+
+
+def drop_floating(lines: list[str], bodies: set[str] | None = None) -> tuple[list[str], int]:
+    """Eliminate the poly resistors' bodies, which Magic extracts as floating nets of their own (an
+    Rfloat of 1e15 ohm to 0 and capacitors), by Kron reduction of the capacitance network: one net
+    at a time, its capacitors c_i to its neighbours i give way to c_i c_j / sum(c) between each two
+    neighbours i, j. For the transients and AC analyses of the benches this is exact (the net's
+    charge is conserved; only the 1e15 ohm's time constant of about a second is lost), and it takes
+    the nets whose only conductance is 1e-15 S out of the matrix, where they slowed every transient
+    several-fold. bodies: the body nets (body_nets()); other floating nets (a wire that reaches no
+    device) stay as they are; None: every floating net. Returns the lines of one subcircuit and the
+    count of nets eliminated."""
     floating = [line.split()[1] for line in lines if line.startswith("Rfloat") and line.split()[2] == "0"]
+    if bodies is not None:
+        floating = [n for n in floating if n in bodies]
     used = set()
     for line in lines:
         words = line.split()
@@ -214,6 +240,8 @@ def main() -> None:
     ap.add_argument("out", metavar="OUT.spice")
     ap.add_argument("--schematic", nargs="+", default=[], metavar="FILE",
                     help="the cell's schematic files: their rfmode=1 devices get rfmode=1 back")
+    ap.add_argument("--gds", default=None, metavar="FILE",
+                    help="the cell's GDS: its resistor bodies' floating nets leave by Kron reduction")
     args = ap.parse_args()
     try:
         lines = open(args.inp).readlines()
@@ -227,15 +255,17 @@ def main() -> None:
     for _, cell, inst, key, _ in devices:
         names.setdefault((cell, key), []).append(inst)
     text, before, after = merge(lines, rf, names)
-    text, nfloat = drop_floating(text)
+    cell = next((line.split()[1] for line in lines if line.lower().startswith(".subckt")), None)
+    bodies = body_nets(args.gds, cell) if args.gds else set()
+    text, nfloat = drop_floating(text, bodies)
     nrf = sum(1 for line in text if line.rstrip().endswith(" rfmode=1"))
     head = (f"* generated by tools/merge_fingers.py from {args.inp}: {before} MOS fingers as {after} "
-            f"instances, {nrf} of them given rfmode=1 back from the schematic; {nfloat} floating nets "
-            "(resistor bodies) eliminated from the capacitance network\n")
+            f"instances, {nrf} of them given rfmode=1 back from the schematic; {nfloat} resistor bodies' "
+            "floating nets eliminated from the capacitance network\n")
     with open(args.out, "w") as f:
         f.write(head + "".join(line for line in text if not re.match(r"\* \S+, extracted by Magic", line)))
     print(f"merge_fingers: {before} MOS fingers as {after} instances, {nrf} with rfmode=1, "
-          f"{nfloat} floating nets eliminated -> {args.out}")
+          f"{nfloat} resistor bodies' floating nets eliminated -> {args.out}")
 
 
 if __name__ == "__main__":

@@ -567,3 +567,15 @@ XOB's one-finger gate tab on the source stripe that runs down to the ring: LVS f
 shorted to VSS (the substrate's net), and DRC two Metal1 spacings at the diode's tab. Fix: IREF
 crosses the ring on Metal2, XOB's tab stands 0.25 um to the drain side of its finger, and the
 diode's drain and gate tab are one Metal1 shape.
+
+## Blocks extracted: the sign-off run took 32 minutes (make signoff, hd3 at 75 to 117 s a run)
+
+With the four blocks extracted the hd3 transient went from 25 s to about 80 s a run (117 s at tt
+with eight runs sharing the cores), and the sign-off of imapi_top had not left its 120 hd3
+mismatch samples after 25 minutes. Cause: the extraction keeps each poly resistor's body as a net
+of its own, held only by an Rfloat of 1e15 ohm to 0 and a few capacitors; the VCM driver's
+divider rows have 66 of them, and nets whose only conductance is 1e-15 S slowed every step
+(trials on the tt run's deck: the VCM driver as its schematic 25 s, its extraction without the
+floating nets' capacitors 33 s, with only those 72 s). Fix: the finger merge eliminates floating
+nets by Kron reduction of the capacitance network, exact for the benches' transients and AC
+sweeps: hd3 at tt in 18 s with the same figures (-45.105 dBc).
