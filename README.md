@@ -9,7 +9,10 @@ and two source followers, AC-coupled at their gates, that drive the next stage (
 A PD pin (active high) powers the bias, the gate bias and the VCM driver down to a few µA; the
 terminations stay and a keeper holds VCM, so the pads keep their differential match and the IP
 wakes in under 20 µs (datasheet, Modes). Every block is transistors on the kit (the pad and inductor model aside), hand-written SPICE in
-`ip/`, one block a file, each device with the reason for its size. A T-coil variant of the same
+`ip/`, one block a file, each device with the reason for its size, and every one of them is drawn:
+the core, the rail clamp, the bias mirror, the gate bias and the VCM driver, each one gdstk script
+in `layout/`, DRC clean, LVS matched, extracted and signed off alone with its own row and LEF
+abstract (datasheet, Layout). A T-coil variant of the same
 input (`ip/imapi_top_tcoil.sp`: a bridged T-coil under each pad, both π stages and the pair's
 coupling on its centre tap, the termination at its end), not drawn, is signed off on its own rows
 for comparison (datasheet, T-coil variant).
@@ -25,20 +28,21 @@ for comparison (datasheet, T-coil variant).
                                                   cmim ┤              ├ cmim   gates biased at VDD
                                                   [follower]      [follower]   through large resistors
                                                      OUTP ─┤100 fF  OUTN ─┤100 fF
- VGB ◄─ replica of two pair fingers ◄─ beta multiplier on rppd, start-up kick
- IREF ─► bias mirror ─► NBIAS (follower sinks, VCM driver)
+ VGB ◄─ replica of two pair fingers ◄─ beta multiplier on rppd, start-up kick   (drawn: imapi_vgb)
+ IREF ─► bias mirror ─► NBIAS (follower sinks, VCM driver)                        (drawn: imapi_bias)
  PD ─► bias, gate bias and VCM driver off; terminations kept, VCM held by the keeper (a few µA)
- VDD ─[RC-triggered rail clamp]─ VSS     [esd] = sg13_hv NMOS (G=S=B=VSS) ∥ sg13_hv PMOS (G=S=B=VDD)
+ VDD ─[RC-triggered rail clamp]─ VSS                                              (drawn: imapi_clamp)
+ [VCM driver] drawn: imapi_vcm        [esd] = sg13_hv NMOS (G=S=B=VSS) ∥ sg13_hv PMOS (G=S=B=VDD)
 ```
 
 ## Results
 
 Every row of the specification, at its worst corner over the five locked corners (tt, ss_cold,
 ss_hot, ss_hot_bcs, ff_cold; offset: every one of 100 mismatch samples at four corners), and the
-project's own rows. The netlist column says what was simulated: imapi_top with the core
-extracted from its layout (capacitance, fingers merged; `make extract`) and the blocks that are
-never drawn (pad model, VCM driver, gate bias, bias, rail clamp) as schematics. signoff's own table calls
-every row "on the schematic" because those blocks have no layout. A row is met only where it
+project's own rows. The netlist column says what was simulated: imapi_top with the core and the
+four blocks extracted from their layouts (capacitance, fingers merged; `make extract`) and the
+pad models, which are not drawn, as schematics. signoff's own table calls every row "on the
+schematic" because the pad models have no layout. A row is met only where it
 holds at every corner; the others stand in `signoff/pending` with their reason and best figure.
 The rows marked "T-coil variant" are the variant's own (`signoff/imapi_tcoil.toml`, schematic,
 the π core's extracted wiring as capacitors), at the specification's limits; they are not the IP's.
@@ -102,7 +106,7 @@ Two commands do all the set-up on a fresh machine (the Python venv, from `requir
 
 `make check` is the test command that CI (`.ci/run`) runs. The IP has no logic, so there is no RTL
 and no OpenROAD flow: every check is a simulation of the transistors (or the model) and the
-drawn core's DRC, LVS and extraction. The datasheet is `doc/datasheet.md`.
+drawn cells' DRC, LVS, extraction and LEF. The datasheet is `doc/datasheet.md`.
 
 | target | what |
 |---|---|
@@ -111,10 +115,11 @@ drawn core's DRC, LVS and extraction. The datasheet is `doc/datasheet.md`.
 | `make sp [CORNER=tt] [TEMP=27] [EXTRACTED=0]` | S-parameters of the pads from 10 MHz to 40 GHz, one Touchstone file for the π and one for the T-coil variant, in build/sp |
 | `make hd [CORNER=tt] [EXTRACTED=0]` | the hd3 bench at one corner (on the schematic with the devices' V_DS - V_dsat margins) |
 | `make esd [CORNER=tt] [EXTRACTED=0]` | the four ESD cases, unpowered (`EXTRACTED=1`: the core from its extraction; default the schematic) |
-| `make gds` | the drawn core's GDS, build/gds/imapi_core.gds |
-| `make extract` | Magic's extraction of the core with each device's fingers merged: the netlist `signoff/imapi.toml` simulates |
+| `make gds` | the drawn cells' GDS, build/gds/CELL.gds: imapi_core, imapi_clamp, imapi_bias, imapi_vgb, imapi_vcm |
+| `make extract` | Magic's extraction of each drawn cell with each device's fingers merged (rfmode=1 given back from the schematic): the netlists `signoff/imapi.toml` simulates |
+| `make lef` | each drawn cell's LEF abstract, build/lef/CELL.lef (Magic's `lef write`) |
 | `make layout` | the GDS, then `signoff run signoff/imapi_core.toml`: DRC, LVS, extraction and the core bench |
-| `make png` | doc/imapi_core.png from the GDS |
+| `make png` | doc/imapi_core.png and doc/imapi_blocks.png (the four blocks) from the GDS |
 | `make crossings` | outside CI: the benches at the crossings of the ranges that are no locked corner, HD3 at 1.0 Vppd, HD3 at five amplitudes at every locked corner (the datasheet's plot), and the power-down current and wake-up at fast and hot (ff, 85 °C, 1.32 V) |
 | `make model-osdi` | model/imapi.va compiled by OpenVAF: build/model/imapi.osdi |
 | `make model` | the model bench at the five corners: the Verilog-A model fitted to the extracted top, each corner's fit to model/imapi_<corner>.mod |
@@ -122,8 +127,8 @@ drawn core's DRC, LVS and extraction. The datasheet is `doc/datasheet.md`.
 | `make pam4` | benches/pam4_emf.inc, the eye benches' EMF sources, from imapi/pam4.py |
 | `make tcoil` | the T-coil variant's sign-off (`signoff/imapi_tcoil.toml`), then the datasheet's comparison of π and T-coil from it and the π's run of the same commit |
 | `make datasheet [RUN=build/signoff/imapi] [TCOIL_RUN=build/signoff/imapi_tcoil]` | spec/, this README's results table, doc/datasheet.md's tables and plots and its T-coil comparison from the sign-off runs of one commit |
-| `make test` | pytest of the measurement code |
-| `make signoff` | the GDS and extraction, then the three sign-offs: the drawn core alone, every bench on imapi_top, and the T-coil variant |
+| `make test` | pytest of the measurement code (after `make extract`: a test reads the merged netlists) |
+| `make signoff` | the GDS, extraction and LEF, then the sign-offs: the drawn core alone, each drawn block alone, every bench on imapi_top, and the T-coil variant |
 | `make check` | test, then signoff: what CI runs |
 
 This project needs `signoff`, the sign-off command installed on this machine (with ngspice 45 and
@@ -136,11 +141,11 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | folder | what |
 |---|---|
 | `ip/` | the blocks, one hand-written SPICE subcircuit a file; `imapi_top.sp` is the IP; `imapi_top_tcoil.sp`, `imapi_core_tcoil.sp` and `imapi_tcoil.sp` the T-coil variant |
-| `benches/` | plain ngspice decks that instantiate `imapi_top`, and their post scripts |
+| `benches/` | plain ngspice decks that instantiate `imapi_top` (or, for a drawn block's own row, that block), and their post scripts |
 | `imapi/` | the measurement code (raw files, S-parameters, gain, bandwidth, group delay, harmonics, the PAM4 stimulus and eye) |
 | `tests/` | pytest of the measurement code; `tests/faults/` the planted faults |
-| `signoff/` | `imapi.toml` (benches and cells), `imapi_core.toml` (the drawn core alone), `imapi_tcoil.toml` (the T-coil variant, not locked), the locked limits, `pending` |
-| `tools/` | gm/ID tables, headroom check, Touchstone export, results table, datasheet plots, the T-coil comparison |
+| `signoff/` | `imapi.toml` (benches and cells), `imapi_core.toml` (the drawn core alone), `imapi_clamp.toml`, `imapi_bias.toml`, `imapi_vgb.toml`, `imapi_vcm.toml` (each drawn block alone, with its own limits file), `imapi_tcoil.toml` (the T-coil variant, not locked), the locked limits, `pending` |
+| `tools/` | gm/ID tables, headroom check, Touchstone export, the finger merge of the extractions (`merge_fingers.py`), results table, datasheet plots, the T-coil comparison |
 | `spec/` | the last run's table and values, copied from signoff's output (`spec/tcoil/`: the T-coil variant's) |
 | `doc/` | the datasheet, design notes, the review table (`design_review.rst`), the design failures |
-| `layout/` | the drawn core: `imapi_core.py` (gdstk over the kit's PCells), `kit.py`, `pcell.py` (one PCell a KLayout run), `png.py` |
+| `layout/` | one gdstk script a drawn cell over the kit's PCells (`imapi_core.py`, `imapi_clamp.py`, `imapi_bias.py`, `imapi_vgb.py`, `imapi_vcm.py`), `kit.py` (layers, rules, wiring helpers), `pcell.py` (one PCell a KLayout run), `lef.tcl` (Magic's LEF abstract), `png.py` |

@@ -867,6 +867,75 @@ ss_hot,tt --samples 0` at commit a809a3f) is 10.68 GHz at ss_hot and 11.78 GHz a
 review's 9.4 GHz aim; extraction takes 22 % of it at ss_hot (8.33 GHz), more than the 5 to 15 %
 the review assumed. Of the aims, only the gain row is missed.
 
+## The drawn blocks (fourth revision)
+
+The rail clamp, the bias mirror, the gate bias and the VCM driver are drawn as the core is: one
+gdstk script a block in `layout/` (`imapi_clamp.py`, `imapi_bias.py`, `imapi_vgb.py`,
+`imapi_vcm.py`) over `layout/kit.py`, which now also holds the wiring helpers that the core's
+script had (a block being drawn, a MOS with its stripes and gate bar wired to buses, resistor and
+MIM placement, via columns, the GDS writer). Each places the kit's PCells with the schematic's
+sizes and wires them by coordinates, with no router. Every port is labelled on its metal with a
+pin shape (the metal's pin datatype), which Magic's LEF abstract takes as the pin; the core's
+probe labels GP and GN are text alone, so they are no pins.
+
+**What each drawing keeps.** The rail clamp carries 1 A for 100 ns: XMC is four rows of 125
+fingers of 5 um about two shared drain bands, sources on three rails, and every metal and cut of
+the pulse's path meets the ESD width rule (0.2 A/um2, 7.2 mA a Via1 to Via4 cut; the script counts
+the cuts a level and stops where a level falls short: 532 cuts a level on a drain band of 0.5 A,
+152 TopVia1 and 14 TopVia2 cuts into its strap), up to two 28 um TopMetal2 straps that are the
+block's VDD and VSS pins on its long edge, where the macro will meet the core's pi stages. The
+gate bias matches what sets VGB: XQN1's sixteen fingers as eight units of two spread among XQN2's
+128 about each row's centre, in four like rows with end dummies; XQP1 and XQP2 interdigitated in
+one row (ABBA) between XQP4's rows; XQR one 2 um wide body; the replica's two fingers drawn as the
+pair's are (2 um at 0.13 um, gate bar 0.5 um from the active, 2-finger dummies, a tie ring) on the
+edge that will face the pair, beside its nine tail units drawn as the core's tail halves. The VCM
+driver matches its ratio: XRU and XRV as one row of 5 um rppd units (20 and 3, XRV's spread among
+XRU's, a dummy at each end), the keeper's XRK1 and XRK2 as one row of 20 um rhigh units (33 and
+5) beside it; the output devices are rows of fingers hanging from the VCM bus on the top edge
+(XM1 and the keeper's follower in their own well on VCM), VCM's bus, XM2's drain vias and its VSS
+bar sized for the 0.16 A of the +1 A event. The bias mirror is small: the diode, the link and the
+power-down switch in one tie ring beside the 2.4 pF.
+
+**The merge, for the blocks.** `make extract` runs each cell's extraction in its own
+configuration and `tools/merge_fingers.py` with the cell's schematic. Three things came with the
+blocks. First, rfmode: Magic writes none and the kit's netgen setup ignores it, so LVS cannot see
+it lost, and the clamp's XMC and the VCM driver's XP3, XM1, XNX and XM2 would fall to the lv card
+that has no junction resistance (design review, round four); the merge sets each merged device's
+card from the schematic (an rfmode that the extraction names is set aside: signoff's extraction
+marks fingers by their gate net, which XNX shares with the plain XNPB), stops where a schematic RF
+device finds no merged instance, and a test reads every merged netlist for it. Second, names: a
+block's merged device takes its schematic name (XP3, XMC), so that benches probe it as in the
+schematic (the hd3 bench's margin of XP3, the startup bench's clamp current); where two schematic
+instances share model and terminals (the replica's XMR1 and XMR2) their fingers are shared out
+again, one instance each, so that their mismatch is drawn apart as the schematic's is. Third,
+floating nets: the extraction keeps each poly resistor's body as a net of its own on an Rfloat of
+1e15 ohm, 142 of them in the five cells (66 in the VCM driver's divider rows); they made every
+transient several times slower (design failures), and the merge eliminates them by Kron reduction
+of the capacitance network, exact for the benches (hd3 at tt -45.105 dBc before and after).
+
+**The blocks' own rows** (each configuration's limits file, the project's own, at the five locked
+corners; the bench instantiates the extracted block and loads it as the IP does):
+
+| block | row | bench |
+|---|---|---|
+| rail clamp | V(VDD) at most 1.65 V for +1 A into VDD (10 ns rise, 100 ns), unpowered | `benches/clamp.sp` |
+| bias mirror | one bias unit at V_DS = 0.5 V carries 90 to 110 uA (review H3) | `benches/biasunit.sp` |
+| gate bias | V(VGB) within 10 mV of its operating point 200 us after a 10 us VDD ramp from zero, the two gate rhigh and coupling capacitors on VGB | `benches/vgbramp.sp` |
+| VCM driver | abs(Z(VCM)) at most 20 ohm from 10 MHz to 12 GHz, 1 mA AC, the two terminations on VCM with their far ends open | `benches/vcmzb.sp` |
+
+The VCM driver's row is the hardest of the four: with the terminations' far ends open nothing
+damps the follower's inductive output, where the top's vcmz bench still has P2's load. The first
+drawing read 20.3 and 21.0 ohm at ss_cold and ss_hot (its schematic 20.4 at ss_hot); the damping
+resistor XRD went from 28 to 24 ohm, which the vcmstep ring allows (design failures).
+
+**Planted faults on drawn blocks.** A fault that patches a drawn block patches its script too and
+rebuilds (`build = "make extract"`; the Makefile redraws and re-extracts only the cells whose
+script or schematic changed): pd_sense_inverted and vgb_no_kick change the gate bias's table of
+small devices, vgb_replica_drain_on_vdd runs the replica's drain to the PMOS rows' well tie,
+vcm_cap_only places only XRD's and XCD's PCells, vcm_no_damping joins XRD's heads. The new layout
+fault vcm_divider_swapped (signoff/imapi_vcm.toml) takes the follower gate from the wrong
+junction of the divider row: LVS fails on vg and vb.
+
 ## Crossings and 1.0 Vppd
 
 `make crossings` at commit 3315885 (tools/crossings.py writes a configuration with the benches
