@@ -498,7 +498,7 @@ def drawn_cells(folder):
         rows.append(f"| {what} ({cell}) | {w:.1f} x {h:.1f} | {area:.0f} | {wiring:.0f} | {spec['name']} | "
                     f"{lim.strip()} | " + " | ".join(cells) + f" | {report.get('verdict', 'unknown')} |")
         made.append(run.by)
-    commits = {re.search(r"at commit (\S+)", b).group(1) for b in made}
+    commits = {re.search(r"at commit (\w+(?: \(with uncommitted changes\))?)", b).group(1) for b in made}
     out = [BLOCKS_BEGIN, "", f"Drawn by {cmd} from the drawn cells' own sign-off runs (`signoff run "
            f"signoff/CELL.toml`, every locked corner) at commit {', '.join(sorted(commits))}; the size is the "
            "LEF abstract's (`make lef`), the area and wiring capacitance signoff's figures (LVS, extraction).",

@@ -136,14 +136,18 @@ def main():
     unknown = [c for c in cells if c not in BLOCK_NAMES]
     if unknown:
         fail(f"signoff/imapi.toml lists cells that this tool cannot name: {', '.join(unknown)}")
-    on_layout = [BLOCK_NAMES[c] for c in cells if c in drawn]
-    on_schematic = [BLOCK_NAMES[c] for c in cells if c not in drawn]
+    order = sorted(cells, key=list(BLOCK_NAMES).index)
+    on_layout = [BLOCK_NAMES[c] for c in order if c in drawn]
+    on_schematic = [BLOCK_NAMES[c] for c in order if c not in drawn]
+
+    def listing(names):
+        return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
     core = "extracted" if on_layout else "schematic"
     text = f"Netlist: '{core}' is imapi_top with "
     if on_layout:
-        text += f"{', '.join(on_layout)} from their layouts (capacitance extraction, fingers merged)"
+        text += f"{listing(on_layout)} from their layouts (capacitance extraction, fingers merged)"
     if on_schematic:
-        text += (" and " if on_layout else "") + f"{', '.join(on_schematic)}, not drawn, as schematics"
+        text += (", and " if on_layout else "") + f"{listing(on_schematic)}, not drawn, as schematics"
     text += "; 'model' is the Verilog-A model."
 
     out = [BEGIN, "", f"Made by {by}; the table itself is spec/table.md.", "", text, "",
