@@ -578,7 +578,7 @@ def main():
         path = plot_eye(run)
         out += [f"![{path.stem}]({path.name})", "",
                 "*PAM4 eye at the outputs, 28 Gb/s, 2^8-1 PRBS8 symbols from 1.0 Vpp into 50 ohm, extracted "
-                "core at tt (eyetr bench), two symbols wide, centred on the best common sampling phase.*", ""]
+                "at tt (eyetr bench), two symbols wide, centred on the best common sampling phase.*", ""]
     else:
         (DOC / "ds_eye.png").unlink(missing_ok=True)
         out += ["Transistor eye: not drawn. The eyetr bench is not in signoff/imapi.toml yet (the eye work, "
