@@ -3,18 +3,19 @@ Review table
 
 Each finding of the imapi design review (round one on the plan, F1 to F10; round two on the
 first cut, R1 to R6; round three on the gain closure and the T-coil variant, G1 to G6; round four
-on power-down, the drawn blocks and the macro, H1 to H5) and each
-case of the second review of the plan that held (P1), with its failing case, severity, fix, the
-run that covers it and its state. "The sign-off run" is ``signoff run signoff/imapi.toml`` at
-commit 7814899 (every locked corner, the core extracted from its layout with its fingers merged,
-``make extract``; verdict OPEN, its one open item the planted fault vgb_no_kick, listed in
-signoff/pending), with ``signoff run signoff/imapi_core.toml`` and ``signoff run
-signoff/imapi_tcoil.toml`` (the T-coil variant) at the same commit, both PASS; spec/table.md holds
-its table (it names commit 74d02fe, where ``make datasheet`` wrote it; the judged files are the
-same). Its signal path is that of commit 3bc5e71; the power-down devices added since drew the
-mismatch samples anew, so the mismatch figures moved within their spread. "Schematic hd3" is
-``signoff sim signoff/imapi.toml hd3 --schematic --corner C --samples 0`` at 3bc5e71, whose device
-names give the margins.
+on power-down, the drawn blocks and the macro, H1 to H5, and the note on rfmode that came with it)
+and each case of the second review of the plan that held (P1), with its failing case, severity,
+fix, the run that covers it and its state. "The sign-off run" is ``signoff run
+signoff/imapi.toml`` at commit 6739bd3 (every locked corner; the core and the four blocks, the
+rail clamp, the bias mirror, the gate bias and the VCM driver, extracted from their layouts with
+their fingers merged, ``make extract``; verdict OPEN, its one open item the planted fault
+vgb_no_kick, listed in signoff/pending), with ``signoff run`` of signoff/imapi_core.toml, of each
+block's own configuration (imapi_clamp, imapi_bias, imapi_vgb, imapi_vcm) and of
+signoff/imapi_tcoil.toml (the T-coil variant) at the same commit, all PASS; spec/table.md holds
+its table. Its signal path is that of commit 3bc5e71; the blocks' extraction and the VCM driver's
+damping resistor (24 ohm since the drawing, from 28) moved S11, VCM's impedance and the mismatch
+figures within their rows. "Schematic hd3" is ``signoff sim signoff/imapi.toml hd3 --schematic
+--corner C --samples 0`` at 3bc5e71, whose device names give the margins.
 Severity: high, a row of the specification fails; medium, a row holds by less than its
 architecture budget or only at some corners; low, a figure the datasheet must state.
 
@@ -51,8 +52,8 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - PMOS follower with its own PMOS source and an NMOS shunt, in a loop around a replica of
        the pair half.
      - vcmz bench, own row vcm_impedance (pads open); S11 rows; own row vcm_source_headroom.
-     - Met: worst abs(Z) 17.4 (ss_hot) ohm with the plain driver of the third revision; XP3
-       margin 0.140 (ss_cold) V at the 500 mVppd peaks.
+     - Met: worst abs(Z) 16.1 (ss_hot_bcs) ohm with the plain driver of the third revision, drawn
+       (its damping resistor 24 ohm); XP3 margin 0.141 (ss_cold) V at the 500 mVppd peaks.
    * - F4
      - S11 judged with an ideal VCM source: -26 dB at 10 MHz, against -9.9 dB with a 70 ohm
        driver.
@@ -71,7 +72,7 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - high
      - Gain-bandwidth budget counting every node capacitance; tail zero capacitor.
      - bandwidth row at every corner; S11 rows to 12 GHz; core_bandwidth on the drawn core.
-     - Met: bandwidth 8.18 (ss_hot) GHz; S11 -11.2 (ff_cold) dB (extracted).
+     - Met: bandwidth 8.18 (ss_hot) GHz; S11 -11.0 (ff_cold) dB (extracted).
    * - F7
      - The +1 A budget ignored JUNCAP2's per-finger limit and stage 2's share.
      - high
@@ -79,7 +80,7 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        one finger and multiplies it (the merged extraction keeps each finger's geometry, m = its
        count).
      - esd rows at every corner, with V(VDD), P2 and stage 2's share printed.
-     - Met: +2.21 (ss_cold) V and -1.36 (ss_cold) V at the gates; V(VDD) at most 1.19 V; stage 2 carries
+     - Met: +2.20 (ss_cold) V and -1.36 (ss_cold) V at the gates; V(VDD) at most 1.19 V; stage 2 carries
        56 to 58 % (not 20 to 35 %). The extracted core's merged and finger-by-finger netlists
        agreed (esd at ss_hot, second revision, design notes).
    * - F8
@@ -117,7 +118,7 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - Pair current from a beta multiplier on rppd, so gm tracks the loads.
      - gain row at all five corners; own row gain_mismatch (30 samples at four corners).
      - Met in the third revision (G1): +0.43 (ss_hot_bcs) to +2.01 (ss_hot) dB over the five
-       corners, +0.34 dB in the worst of 120 mismatch samples (extracted). The spread over the
+       corners, +0.33 dB in the worst of 120 mismatch samples (extracted). The spread over the
        corners, 1.6 dB, is the poly's (the termination alone 0.8 dB at P2).
    * - R3
      - sigma(VCM) 15.5 mV moves the pair's current by sigma 6 %; no row reads it.
@@ -125,9 +126,9 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - Larger reference devices, a replica of six one-finger instances.
      - Own rows vcm_sigma (30 samples, tt), gain_mismatch and hd3_mismatch (30 samples at
        ss_cold, ss_hot, ss_hot_bcs, ff_cold).
-     - Met: sigma(VCM) 3.2 mV with the plain driver (VCM no longer sets the pair's current;
-       the replica's mismatch moves it by sigma 3.5 %); gain_mismatch +0.34 dB and hd3_mismatch
-       -41.2 dBc (ss_hot) at worst.
+     - Met: sigma(VCM) 3.9 mV with the plain driver, drawn (VCM no longer sets the pair's
+       current; the replica's mismatch moves it by sigma 3.5 %); gain_mismatch +0.33 dB and
+       hd3_mismatch -41.1 dBc (ss_hot) at worst.
    * - R4
      - The model could hide the compression at 1.0 Vppd; RLM by the wrong formula.
      - high
@@ -152,8 +153,8 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - low
      - A figure for the datasheet.
      - startup row (10 mV at 2 ms) at all five corners.
-     - Met: VCM within 7.1 uV of its operating point at 2 ms at every corner; within 10 mV
-       after 0.74 (ff_cold) to 1.15 ms (ss_cold).
+     - Met: VCM within 7.0 uV of its operating point at 2 ms at every corner; within 10 mV
+       after 0.74 (ff_cold) to 1.14 ms (ss_cold).
    * - P1
      - Headroom and HD3 are budgeted at 500 mVppd, but RLM is stated at 1.0 Vpp; a tanh
        fitted at 500 mVppd can pass the RLM row while the transistors compress. Held: at
@@ -177,7 +178,7 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        at tt); power at most 19 mW at tt.
      - gain, bandwidth and gain_mismatch rows at every corner (the sign-off run); the hd3
        bench's margins (schematic hd3); planted fault vgb_replica_drain_on_vdd (gain).
-     - Met: gain +0.43 to +2.01 dB, +0.34 dB at worst over the mismatch samples; bandwidth
+     - Met: gain +0.43 to +2.01 dB, +0.33 dB at worst over the mismatch samples; bandwidth
        8.18 GHz at ss_hot (the aim of 8.4 GHz missed); power 17.7 mW; the fault is caught. VGB
        alone gave nothing at ss_hot_bcs (the reference's own target was XP3's cap), and a
        constant density failed HD3 (design failures, fifth to seventh gain attempts).
@@ -186,7 +187,7 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - medium
      - HD3 budgeted with the gain; the sinks at a lower density.
      - hd3 row and hd3_mismatch at every corner, HD3 at the drains printed; schematic hd3.
-     - Met, aim missed: -42.0 dBc at ss_hot (drains -42.4 dBc), -41.2 dBc in the worst
+     - Met, aim missed: -42.0 dBc at ss_hot (drains -42.2 dBc), -41.1 dBc in the worst
        mismatch sample, against the aim of -42 dBc; the sinks keep 53 mV at ss_cold.
    * - G3
      - A larger gate coupling capacitor drives the gate clamps harder; the termination would
@@ -195,8 +196,8 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - The gate capacitor at 2.3 pF; the datasheet says what the 1 A estimate bounds and what
        it does not; the esd bench prints the termination's current on the extracted core.
      - esd rows at every corner (the sign-off run); iterm_peak_ma and pterm_peak_w.
-     - Met: gates +2.21 / -1.36 V at worst, 0.79 V and 0.64 V inside the rows; the termination
-       carries 164 to 193 mA, 1.3 to 1.7 W (datasheet, ESD).
+     - Met: gates +2.20 / -1.36 V at worst, 0.80 V and 0.64 V inside the rows; the termination
+       carries 164 to 195 mA, 1.3 to 1.7 W (datasheet, ESD).
    * - G4
      - The S11 gain of the review run came from the inductor's optimum, not from spare
        capacitance.
@@ -204,7 +205,8 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - The coil's series branch chosen by a sweep on the extracted core with the new P2
        (x 1.0 to x 1.4, Q 8 kept), recorded with the f_m formula (imapi_padind, design notes).
      - S11 rows at every corner (the sign-off run); the sweep (design notes, Gain closure).
-     - Met, aim missed: x 1.28 (0.644 nH), -11.16 dB at worst against the aim of -12 dB;
+     - Met, aim missed: x 1.28 (0.644 nH), -11.02 dB at worst (ff_cold; -11.16 dB before the
+       blocks were drawn) against the aim of -12 dB;
        f_m 12.3 GHz with C_ESD 477 fF. P2's addition is about 110 fF, over the 90 fF held.
    * - G5
      - The T-coil variant as first drawn reduced to the pi network.
@@ -218,9 +220,10 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        at the specification's limits, and the planted fault tcoil_coupling_reversed); the
        datasheet's comparison (``make tcoil``) from it and the sign-off run; the coils' tuning
        (design notes, T-coil variant).
-     - Met: the variant's S11 -15.2 dB at worst (ss_hot) to 12 GHz, under -10 dB past 30 GHz at
+     - Met: the variant's S11 -15.4 dB at worst (ss_hot) to 12 GHz, under -10 dB past 30 GHz at
        every corner; the tuning raised L1 by 24 % and L2 by 15 % and kept k at 0.321 (C_B 59 fF):
-       no collapse towards the pi. Schematic figures (not drawn).
+       no collapse towards the pi. The variant's own network and core are not drawn (its core
+       carries the pi core's extracted wiring); the blocks it shares with the pi are extracted.
    * - G6
      - The gate resistor on VGB makes a high-pass; at 23 kohm its corner was 4.4 MHz.
      - medium
@@ -241,8 +244,8 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        and x to VSS.
      - Own rows keeper_offset (-40 to +80 mV), pd_current and wake_up at every corner (pd and
        wake benches, the sign-off run).
-     - Met: keeper offset -17.9 (ss_hot_bcs) to +55.4 (ff_cold) mV; the keeper draws 4.6 uA at
-       most (ff_cold, scratch operating point, design notes, Power-down).
+     - Met: keeper offset -16.2 (ss_hot_bcs) to +57.8 (ff_cold) mV, drawn; the keeper draws
+       4.6 uA at most (ff_cold, scratch operating point, design notes, Power-down).
    * - H2
      - The wake-up budget used the typical time constant: at ss_cold the gates' rhigh is
        1.46 Mohm and the outputs' common mode needs about 21 us against 20 us.
@@ -251,16 +254,16 @@ architecture budget or only at some corners; low, a figure the datasheet must st
      - Own row wake_up at every corner, with wake_gates_us and wake_gates_5mv_us printed (the
        sign-off run).
      - Met: 19.3 us at worst (ss_cold), 12.4 us at tt; the gates within 5 mV after 20.5 us at
-       ss_cold. The outputs' common mode sets it at every corner; VGB is back in 0.42 us at most.
+       ss_cold. The outputs' common mode sets it at every corner; VGB is back in 0.48 us at most.
    * - H3
      - The bias block's row asked for a unit at its knee: at V_DS = 0.3 V a unit carries 84 to
        88 uA, outside 100 uA +- 10 %.
      - low
      - The row judges the unit at 0.5 V, where the IP's sinks sit (93.8 to 96.7 uA); the block's
        comment that a unit works from 0.3 V is corrected.
-     - The bias block's own row in its own configuration, which comes with its drawing.
-     - Open: the comment is corrected (ip/imapi_bias.sp); the row is not built yet (the bias
-       block is not drawn).
+     - The bias block's own row bias_unit in its own configuration (``signoff run
+       signoff/imapi_bias.toml``, the drawn and extracted block, every locked corner).
+     - Met: 93.8 (ss_cold) to 96.7 (ff_cold) uA; the comment is corrected (ip/imapi_bias.sp).
    * - H4
      - No bench sees the macro's rail straps under the 1 A pulse: extraction is capacitance only,
        and a 150 um TopMetal2 strap (0.83 ohm) would lift the gates near 2.9 V with every row
@@ -279,7 +282,21 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        fast and hot and the datasheet states it.
      - Own row pd_current at every corner (the sign-off run); the pd bench at ff, 85 C, 1.32 V
        (``make crossings``).
-     - Met at the locked corners: 1.90 (ss_cold) to 4.67 (ff_cold) uA. Fast and hot: 21.1 uA
-       (``make crossings`` at commit b1fc63a), over the locked corners' 10 uA, as the datasheet
+     - Met at the locked corners: 1.90 (ss_cold) to 4.66 (ff_cold) uA. Fast and hot: 21.1 uA
+       (``make crossings`` at commit 474adfd, the blocks drawn; the same judged files as the
+       sign-off run), over the locked corners' 10 uA, as the datasheet
        states (Modes): the rail clamp about 7.1 uA and the followers' sinks about 4.1 uA there
        (a scratch operating point of the schematic), more than the review's 9.5 uA estimate.
+   * - H (noted)
+     - The blocks' extraction loses rfmode = 1: Magic writes none and the kit's netgen setup
+       ignores it, so LVS cannot see it, and the rail clamp and the VCM driver's output devices
+       would run on the lv card that has no junction series resistance.
+     - high
+     - The finger merge sets each merged device's card from the schematic (an rfmode that the
+       extraction names is set aside) and stops where a schematic RF device finds no merged
+       instance.
+     - tests/test_merge_fingers.py: the merge on a planted extraction, a planted merged netlist
+       that lost it, and every drawn cell's merged netlist against its schematic (``make
+       test``); the clamp_vdd and vcm_z rows on the merged blocks.
+     - Met: XMC and XP3, XM1, XNX, XM2 run with rfmode=1 in the merged netlists of the sign-off
+       run; the tests pass.
