@@ -6,13 +6,14 @@ first cut, R1 to R6; round three on the gain closure and the T-coil variant, G1 
 on power-down, the drawn blocks and the macro, H1 to H5, and the note on rfmode that came with it)
 and each case of the second review of the plan that held (P1), with its failing case, severity,
 fix, the run that covers it and its state. "The sign-off run" is ``signoff run
-signoff/imapi.toml`` at commit 6739bd3 (every locked corner; the core and the four blocks, the
+signoff/imapi.toml`` at commit 9e73119 (every locked corner; the core and the four blocks, the
 rail clamp, the bias mirror, the gate bias and the VCM driver, extracted from their layouts with
 their fingers merged, ``make extract``; verdict OPEN, its one open item the planted fault
 vgb_no_kick, listed in signoff/pending), with ``signoff run`` of signoff/imapi_core.toml, of each
 block's own configuration (imapi_clamp, imapi_bias, imapi_vgb, imapi_vcm) and of
 signoff/imapi_tcoil.toml (the T-coil variant) at the same commit, all PASS; spec/table.md holds
-its table. Its signal path is that of commit 3bc5e71; the blocks' extraction and the VCM driver's
+its table (it names commit 1af69f4, where ``make datasheet`` wrote it; the judged files are the
+same). Its signal path is that of commit 3bc5e71; the blocks' extraction and the VCM driver's
 damping resistor (24 ohm since the drawing, from 28) moved S11, VCM's impedance and the mismatch
 figures within their rows. "Schematic hd3" is ``signoff sim signoff/imapi.toml hd3 --schematic
 --corner C --samples 0`` at 3bc5e71, whose device names give the margins.
