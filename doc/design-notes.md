@@ -911,7 +911,10 @@ again, one instance each, so that their mismatch is drawn apart as the schematic
 floating nets: the extraction keeps each poly resistor's body as a net of its own on an Rfloat of
 1e15 ohm, 142 of them in the five cells (66 in the VCM driver's divider rows); they made every
 transient several times slower (design failures), and the merge eliminates them by Kron reduction
-of the capacitance network, exact for the benches (hd3 at tt -45.105 dBc before and after).
+of the capacitance network, exact for the benches (hd3 at tt -45.105 dBc before and after,
+`signoff sim signoff/imapi.toml hd3 --corner tt` at commits b88c4e1 and 3a04652); only the bodies
+go (found by the net name that Magic gives a body's corner in the GDS), so that a wire that
+reaches no device keeps its capacitance.
 
 **The blocks' own rows** (each configuration's limits file, the project's own, at the five locked
 corners; the bench instantiates the extracted block and loads it as the IP does):
@@ -926,7 +929,9 @@ corners; the bench instantiates the extracted block and loads it as the IP does)
 The VCM driver's row is the hardest of the four: with the terminations' far ends open nothing
 damps the follower's inductive output, where the top's vcmz bench still has P2's load. The first
 drawing read 20.3 and 21.0 ohm at ss_cold and ss_hot (its schematic 20.4 at ss_hot); the damping
-resistor XRD went from 28 to 24 ohm, which the vcmstep ring allows (design failures).
+resistor XRD went from 28 to 24 ohm, which the vcmstep ring allows (design failures). Each block's
+size, area and row at every corner are in the datasheet's Layout section, generated from the
+blocks' own sign-off runs.
 
 **Planted faults on drawn blocks.** A fault that patches a drawn block patches its script too and
 rebuilds (`build = "make extract"`; the Makefile redraws and re-extracts only the cells whose

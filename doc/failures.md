@@ -526,7 +526,7 @@ nothing holds in an unpowered test follows whatever gate capacitance couples it 
 gate back on VSS, and a small PMOS XSE (0.5 x 0.13 um) in series whose gate is PD; PD then loads
 about 16 fF, and the back swing reads -1.297 V again, as before the power-down work.
 
-## VCM driver drawn: vcm_z 20.3 and 21.0 ohm at ss_cold and ss_hot (signoff run signoff/imapi_vcm.toml)
+## VCM driver drawn: vcm_z 20.3 and 21.0 ohm at ss_cold and ss_hot (signoff run signoff/imapi_vcm.toml, commit f52a8a2 with the driver's files uncommitted)
 
 The first drawing of the VCM driver read worst abs(Z(VCM)) of 19.18, 20.31, 20.98, 18.56 and
 17.43 ohm at tt, ss_cold, ss_hot, ss_hot_bcs and ff_cold (the block's own row, at most 20 ohm,
@@ -537,7 +537,7 @@ loaded there through the pi stages even with the pads lifted: 17.4 ohm at ss_hot
 adds about 0.6 ohm (x's 30 fF of wiring +0.2, the output devices as single fingers +0.17, pg's
 wiring +0.06, VCM's 145 fF -0.2, schematic trials). Fix: the damping resistor XRD from 28 to
 24 ohm (rppd l 1.9 to 1.6 um): the drawn driver then reads 17.3 ohm at tt and 18.9 ohm at
-ss_hot, and on the schematic the top's vcmstep ring stays at 0.1 % at ss_hot.
+ss_hot (signoff run of commit 9e73119), and the top's vcmstep ring stays at 0.10 % at ss_hot.
 
 ## Rail clamp drawn: TopMetal2 straps over 30 um wide (DRC, Slt.c.TM2)
 
@@ -568,7 +568,7 @@ shorted to VSS (the substrate's net), and DRC two Metal1 spacings at the diode's
 crosses the ring on Metal2, XOB's tab stands 0.25 um to the drain side of its finger, and the
 diode's drain and gate tab are one Metal1 shape.
 
-## Blocks extracted: the sign-off run took 32 minutes (make signoff, hd3 at 75 to 117 s a run)
+## Blocks extracted: the sign-off run took 32 minutes (make signoff at commit b88c4e1, hd3 at 75 to 117 s a run)
 
 With the four blocks extracted the hd3 transient went from 25 s to about 80 s a run (117 s at tt
 with eight runs sharing the cores), and the sign-off of imapi_top had not left its 120 hd3
@@ -578,4 +578,8 @@ divider rows have 66 of them, and nets whose only conductance is 1e-15 S slowed 
 (trials on the tt run's deck: the VCM driver as its schematic 25 s, its extraction without the
 floating nets' capacitors 33 s, with only those 72 s). Fix: the finger merge eliminates floating
 nets by Kron reduction of the capacitance network, exact for the benches' transients and AC
-sweeps: hd3 at tt in 18 s with the same figures (-45.105 dBc).
+sweeps: hd3 at tt in 18 s with the same figures (-45.105 dBc; `signoff sim signoff/imapi.toml hd3
+--corner tt`, the files of commit 3a04652). Its first form eliminated every floating net, and the
+planted fault vcm_cap_only, whose deleted devices leave floating wiring, then kept 146 of Magic's
+327 fF and signoff refused the netlist (sign-off run at 3a04652): only the resistor bodies go now,
+found by the net name that Magic gives a body's corner in the GDS.
