@@ -106,7 +106,13 @@ BLOCKS  := imapi_clamp imapi_bias imapi_vgb imapi_vcm
 DRAWN   := imapi_core $(BLOCKS)
 GDS     := $(DRAWN:%=build/gds/%.gds)
 KITPY   := layout/kit.py layout/pcell.py
-gds: $(GDS)
+# the cells are drawn, extracted and abstracted four at a time (each KLayout, Magic or netgen run
+# is one process)
+JOBS    := 4
+gds:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(GDS)
+# built on the way to an extraction or an abstract, the GDS stays (make deletes intermediate files)
+.SECONDARY: $(GDS)
 build/gds/%.gds: layout/%.py $(KITPY) | venv
 	$(VPY) $< --out build/gds --build build/layout
 
@@ -119,7 +125,8 @@ build/gds/%.gds: layout/%.py $(KITPY) | venv
 # floating nets out by Kron reduction (design notes, The drawn blocks).
 CORE_SP := ip/imapi_core.sp ip/imapi_esd.sp ip/imapi_term.sp ip/imapi_amp.sp ip/imapi_sf.sp
 MERGED  := $(DRAWN:%=build/extracted/%_merged.spice)
-extract: $(MERGED)
+extract:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(MERGED)
 build/extracted/imapi_core_merged.spice: build/gds/imapi_core.gds $(CORE_SP) signoff/imapi_core.toml tools/merge_fingers.py | venv
 	signoff extract signoff/imapi_core.toml imapi_core
 	$(VPY) tools/merge_fingers.py build/extracted/imapi_core.spice $@ --schematic $(CORE_SP) --gds $<
@@ -131,10 +138,12 @@ build/extracted/%_merged.spice: build/gds/%.gds ip/%.sp signoff/%.toml tools/mer
 # (their pin shapes), obstructions over the rest; each kind-analog configuration checks its own.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEF     := $(DRAWN:%=build/lef/%.lef)
-lef: $(LEF)
+lef:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(LEF)
 build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	mkdir -p build/lef
-	CELL=$* GDS=$< LEF=$@.tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$*.log 2>&1 || \
+	@echo "magic: lef write $* -> $@ (layout/lef.tcl; log build/lef/$*.log)"
+	@CELL=$* GDS=$< LEF=$@.tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$*.log 2>&1 || \
 	  { tail -5 build/lef/$*.log >&2; echo "make lef: Magic failed on $<: build/lef/$*.log" >&2; exit 1; }
 	@grep -q '^END $*$$' $@.tmp || { echo "make lef: $@.tmp has no macro $*" >&2; exit 1; }
 	mv $@.tmp $@

@@ -213,12 +213,14 @@ class PCells:
         if not os.path.exists(path):
             env = dict(os.environ)
             env["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+            # a file of this process's own until it is whole: blocks drawn at once may ask for one PCell
+            tmp = f"{path}.{os.getpid()}.tmp.gds"
             cmd = ["klayout", "-zz", "-r", self.script, "-rd", f"pcell={pcell}", "-rd", f"name={name}",
-                   "-rd", "params=" + json.dumps(params, sort_keys=True), "-rd", f"out={path}.tmp.gds"]
+                   "-rd", "params=" + json.dumps(params, sort_keys=True), "-rd", f"out={tmp}"]
             r = subprocess.run(cmd, env=env, capture_output=True, text=True)
-            if r.returncode != 0 or not os.path.exists(path + ".tmp.gds"):
+            if r.returncode != 0 or not os.path.exists(tmp):
                 raise RuntimeError(f"klayout failed on {pcell} {params}:\n{r.stdout}\n{r.stderr}")
-            os.replace(path + ".tmp.gds", path)
+            os.replace(tmp, path)
         lib = gdstk.read_gds(path)
         src = [c for c in lib.cells if c.name == name][0]
         cell = gdstk.Cell(name)
