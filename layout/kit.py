@@ -6,6 +6,7 @@ import json
 import math
 import os
 import subprocess
+import tempfile
 
 import gdstk
 
@@ -217,7 +218,11 @@ class PCells:
             tmp = f"{path}.{os.getpid()}.tmp.gds"
             cmd = ["klayout", "-zz", "-r", self.script, "-rd", f"pcell={pcell}", "-rd", f"name={name}",
                    "-rd", "params=" + json.dumps(params, sort_keys=True), "-rd", f"out={tmp}"]
-            r = subprocess.run(cmd, env=env, capture_output=True, text=True)
+            # the kit's library writes its preprocessed modules under the temporary folder by fixed
+            # names: each KLayout run gets a folder of its own, so that runs at once do not meet
+            with tempfile.TemporaryDirectory(prefix="pcell-") as scratch:
+                env["TMPDIR"] = scratch
+                r = subprocess.run(cmd, env=env, capture_output=True, text=True)
             if r.returncode != 0 or not os.path.exists(tmp):
                 raise RuntimeError(f"klayout failed on {pcell} {params}:\n{r.stdout}\n{r.stderr}")
             os.replace(tmp, path)

@@ -583,3 +583,12 @@ sweeps: hd3 at tt in 18 s with the same figures (-45.105 dBc; `signoff sim signo
 planted fault vcm_cap_only, whose deleted devices leave floating wiring, then kept 146 of Magic's
 327 fF and signoff refused the netlist (sign-off run at 3a04652): only the resistor bodies go now,
 found by the net name that Magic gives a body's corner in the GDS.
+
+## Drawing four cells at once: a KLayout run lost its PCell library (fresh-clone CI, make extract)
+
+With `make gds` drawing four cells at a time, one KLayout run stopped with "No such file or
+directory: '/tmp/bondpad_code_pre.py'" in the kit's PCell library and the gate bias was not drawn
+(the fresh-clone CI run at commit 9bac94a). Cause: the kit's library writes its preprocessed
+modules into the temporary folder under fixed names and removes them, so runs at once delete each
+other's files. Fix: each KLayout run of layout/kit.py gets a temporary folder of its own (TMPDIR);
+two drawings from an empty cache then ran clean, their GDS byte for byte the serial drawing's.
