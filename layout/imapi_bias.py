@@ -6,13 +6,12 @@ capacitor's IREF tap. VSS along the bottom edge and VDD along the top edge on To
 block uses no VDD: its rail passes through for the blocks beside it); IREF, NBIAS and PD on the
 right edge."""
 
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-from kit import Box, rect, Block, mos, res, cap, column, hwire, vwire, write, M1, M2, M3, M4, M5, TM1, TM2  # noqa: E402
+from kit import Box, rect, Block, mos, res, cap, column, hwire, vwire, M1, M2, M3, M4, M5, TM1, TM2  # noqa: E402
 
 # ---- ip/imapi_bias.sp
 XD_W, XD_L = 2.0, 0.26      # the diode: one bias unit (w=2u l=0.26u ng=1), drain and gate on IREF
@@ -125,15 +124,8 @@ def build(pc):
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default="build/gds")
-    ap.add_argument("--build", default="build/layout")
-    args = ap.parse_args()
-    os.makedirs(args.out, exist_ok=True)
-    blk = build(kit.PCells(args.build))
-    write(blk, os.path.join(args.out, "imapi_bias.gds"))
-    bb = blk.cell.bounding_box()
-    print(f"imapi_bias: {bb[1][0] - bb[0][0]:.1f} x {bb[1][1] - bb[0][1]:.1f} um")
+    out, pc = kit.command_line()
+    kit.save(build(pc), out)
 
 
 if __name__ == "__main__":

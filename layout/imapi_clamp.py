@@ -4,13 +4,12 @@ imapi_clamp (VDD VSS), the RC-triggered rail clamp: XMC as four rows of 125 fing
 substrate ring, VDD and VSS on TopMetal2 along the bottom edge; the inverter and the resistor
 over the array, the capacitor beside it."""
 
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-from kit import Box, rect, Block, mos, res, via, hwire, vwire, write, M1, M2, M3, M4, M5, TM1, TM2  # noqa: E402
+from kit import Box, rect, Block, mos, res, via, hwire, vwire, M1, M2, M3, M4, M5, TM1, TM2  # noqa: E402
 
 # ---- XMC sg13_lv_nmos w=2500u l=0.13u ng=500 (RF card): four rows of 125 fingers of 5 um, the
 # rows in pairs about a shared drain band, sources on rails below and above each pair
@@ -221,16 +220,8 @@ def build(pc):
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default="build/gds")
-    ap.add_argument("--build", default="build/layout")
-    args = ap.parse_args()
-    os.makedirs(args.out, exist_ok=True)
-    pc = kit.PCells(args.build)
-    blk = build(pc)
-    write(blk, os.path.join(args.out, "imapi_clamp.gds"))
-    bb = blk.cell.bounding_box()
-    print(f"imapi_clamp: {bb[1][0] - bb[0][0]:.1f} x {bb[1][1] - bb[0][1]:.1f} um")
+    out, pc = kit.command_line()
+    kit.save(build(pc), out)
 
 
 if __name__ == "__main__":

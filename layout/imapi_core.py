@@ -1,6 +1,5 @@
 """Usage: layout/imapi_core.py [--out build/gds] [--build build/layout]  (make gds)"""
 
-import argparse
 import math
 import os
 import sys
@@ -667,18 +666,11 @@ def build_core(pc, esd):
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default="build/gds")
-    ap.add_argument("--build", default="build/layout")
-    args = ap.parse_args()
-    os.makedirs(args.out, exist_ok=True)
-    pc = kit.PCells(args.build)
+    out, pc = kit.command_line()
     esd = build_esd(pc)
-    write(esd, os.path.join(args.out, "imapi_esd.gds"))
+    write(esd, os.path.join(out, "imapi_esd.gds"))
     core, _ = build_core(pc, esd)
-    write(core, os.path.join(args.out, "imapi_core.gds"))
-    bb = core.cell.bounding_box()
-    print(f"imapi_core: {bb[1][0] - bb[0][0]:.1f} x {bb[1][1] - bb[0][1]:.1f} um")
+    kit.save(core, out)
 
 
 if __name__ == "__main__":

@@ -12,13 +12,12 @@ at the right edge. ESD (design notes, ESD paths): 0.16 A into VCM leaves through
 the output devices' junctions; VCM's bus, XM2's drain vias and its VSS bar are sized at 0.2 A/um^2
 of metal cross-section and 7.2 mA a via cut."""
 
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-from kit import Box, rect, stack, via, Block, res, cap, column, hwire, vwire, write, M1, M2, M3, M4, M5, TM1, TM2  # noqa: E402
+from kit import Box, rect, stack, via, Block, res, cap, column, hwire, vwire, M1, M2, M3, M4, M5, TM1, TM2  # noqa: E402
 
 # ---- ip/imapi_vcm.sp (sizes as there)
 XP3 = dict(w="900u", l="0.3u", ng=90)       # pmos, VCM from VDD, gate pg
@@ -419,22 +418,15 @@ def build(pc):
     hwire(c, M2, x_x - 0.1, st[1].cx + 0.1, y_xt, 0.4)
     tab = gate_tab(c, g[0], a, g[0].cx - 0.5)
     drop(c, tab.cx, tab.cy, M1, "PD", taps)
-    npb = pc.get("nmos", **XNPB)
-    a, st, g = fet(blk, npb, 95.0, y_n - npb.active.h)
-    to_bar(c, st[0], vss_bar.cy)
-    riser(c, st[1], M2, TRACK["pg"], up=False)
-    via(c, st[1].cx, TRACK["pg"], M2, M4)
-    taps["pg"].append(st[1].cx)
-    tab = gate_tab(c, g[0], a, g[0].cx - 0.5)
-    drop(c, tab.cx, tab.cy, M1, "NBIAS", taps)
-    inn = pc.get("nmos", **XIN)
-    a, st, g = fet(blk, inn, 97.4, y_n - inn.active.h)
-    to_bar(c, st[0], vss_bar.cy)
-    riser(c, st[1], M2, TRACK["pdb"], up=False)
-    via(c, st[1].cx, TRACK["pdb"], M2, M4)
-    taps["pdb"].append(st[1].cx)
-    tab = gate_tab(c, g[0], a, g[0].cx - 0.5)
-    drop(c, tab.cx, tab.cy, M1, "PD", taps)
+    for size, x, drain, gate in ((XNPB, 95.0, "pg", "NBIAS"), (XIN, 97.4, "pdb", "PD")):
+        dev = pc.get("nmos", **size)            # source on the VSS bar, drain and gate to their tracks
+        a, st, g = fet(blk, dev, x, y_n - dev.active.h)
+        to_bar(c, st[0], vss_bar.cy)
+        riser(c, st[1], M2, TRACK[drain], up=False)
+        via(c, st[1].cx, TRACK[drain], M2, M4)
+        taps[drain].append(st[1].cx)
+        tab = gate_tab(c, g[0], a, g[0].cx - 0.5)
+        drop(c, tab.cx, tab.cy, M1, gate, taps)
     od = pc.get("nmos", **XOD)
     a, st, g = fet(blk, od, 99.8, y_n - od.active.h)
     for k, s in enumerate(st):
@@ -484,16 +476,8 @@ def build(pc):
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default="build/gds")
-    ap.add_argument("--build", default="build/layout")
-    args = ap.parse_args()
-    os.makedirs(args.out, exist_ok=True)
-    pc = kit.PCells(args.build)
-    blk = build(pc)
-    write(blk, os.path.join(args.out, "imapi_vcm.gds"))
-    bb = blk.cell.bounding_box()
-    print(f"imapi_vcm: {bb[1][0] - bb[0][0]:.1f} x {bb[1][1] - bb[0][1]:.1f} um")
+    out, pc = kit.command_line()
+    kit.save(build(pc), out)
 
 
 if __name__ == "__main__":

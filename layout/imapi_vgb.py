@@ -6,13 +6,12 @@ devices on a channel of Metal2 tracks; the PMOS mirror (XQP1 and XQP2 interdigit
 dummies, between rows of XQP4) with XCV over it; at the top edge, which faces the core's pair, the
 replica (two pair fingers, drawn as the core draws the pair) beside its share of the tail."""
 
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-from kit import Box, rect, Block, mos, res, cap, column, chain, hwire, vwire, write, M1, M2, M3, M4, M5, TM1, TM2  # noqa: E402
+from kit import Box, rect, Block, mos, res, cap, column, chain, hwire, vwire, M1, M2, M3, M4, M5, TM1, TM2  # noqa: E402
 
 # ---- ip/imapi_vgb.sp sizes
 QP_FW, QP_L = 8.0, 2.0          # XQP1, XQP2 (ng=16 each), XQP4 (ng=176): 8 um fingers at 2 um
@@ -445,16 +444,8 @@ def build(pc):
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default="build/gds")
-    ap.add_argument("--build", default="build/layout")
-    args = ap.parse_args()
-    os.makedirs(args.out, exist_ok=True)
-    pc = kit.PCells(args.build)
-    blk = build(pc)
-    write(blk, os.path.join(args.out, "imapi_vgb.gds"))
-    bb = blk.cell.bounding_box()
-    print(f"imapi_vgb: {bb[1][0] - bb[0][0]:.1f} x {bb[1][1] - bb[0][1]:.1f} um")
+    out, pc = kit.command_line()
+    kit.save(build(pc), out)
 
 
 if __name__ == "__main__":

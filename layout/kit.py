@@ -1,5 +1,6 @@
 """SG13G2 layers, the few rules the core's wiring uses, and gdstk drawing helpers."""
 
+import argparse
 import datetime
 import hashlib
 import json
@@ -443,3 +444,21 @@ def write(blk, path, labels=True):
     # a fixed date in the header: the same script writes the same bytes, so a run's hash of
     # the GDS names the layout, not the hour it was written
     lib.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
+
+
+def command_line():
+    """A drawn cell's script's options (--out build/gds, --build build/layout): (the GDS folder,
+    made if missing, and the kit's PCells cached under the build folder)."""
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--out", default="build/gds")
+    ap.add_argument("--build", default="build/layout")
+    args = ap.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    return args.out, PCells(args.build)
+
+
+def save(blk, out):
+    """Write blk as OUT/NAME.gds (NAME its cell's) and print its size."""
+    write(blk, os.path.join(out, blk.cell.name + ".gds"))
+    (x0, y0), (x1, y1) = blk.cell.bounding_box()
+    print(f"{blk.cell.name}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
