@@ -26,6 +26,12 @@ def number(text: str) -> float:
     return float(m.group(1)) * UNIT[m.group(2)]
 
 
+def mos_key(words: list[str]) -> tuple:
+    """A MOS line's model and terminals, drain and source unordered: (model, (d, s), g, b)."""
+    d, g, s, b, model = words[1:6]
+    return model.lower(), tuple(sorted((d, s))), g, b
+
+
 def schematic_devices(paths: list[str]) -> list[tuple[str, str, str, tuple, bool]]:
     """(file, subcircuit, instance, key, rf) of every MOS in the schematic files; the key is the
     model and terminals with drain and source unordered (the merge orders them), rf its rfmode=1."""
@@ -45,15 +51,15 @@ def schematic_devices(paths: list[str]) -> list[tuple[str, str, str, tuple, bool
             params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
             if params.get("rfmode", "0") not in ("0", "1"):
                 raise SystemExit(f"merge_fingers: {path}: rfmode is neither 0 nor 1: {line.strip()}")
-            d, g, s, b, model = words[1:6]
-            found.append((path, cell, words[0], (model.lower(), tuple(sorted((d, s))), g, b),
-                          params.get("rfmode") == "1"))
+            found.append((path, cell, words[0], mos_key(words), params.get("rfmode") == "1"))
     return found
 
 
-def rf_devices(paths: list[str]) -> list[tuple[str, str, tuple]]:
-    """(where, instance, key) of every MOS with rfmode=1 in the schematic files."""
-    return [(f"{path} ({cell})", inst, key) for path, cell, inst, key, rf in schematic_devices(paths) if rf]
+def rf_devices(paths: list[str], devices: list | None = None) -> list[tuple[str, str, tuple]]:
+    """(where, instance, key) of every MOS with rfmode=1 in the schematic files (or in devices,
+    schematic_devices() of them, already read)."""
+    devices = schematic_devices(paths) if devices is None else devices
+    return [(f"{path} ({cell})", inst, key) for path, cell, inst, key, rf in devices if rf]
 
 
 def merge(lines: list[str], rf: list | None = None, names: dict | None = None) -> tuple[list[str], int, int]:
@@ -92,10 +98,13 @@ def merge(lines: list[str], rf: list | None = None, names: dict | None = None) -
             groups[key] = (words[0], [])
             out.append(("group", key))
         groups[key][1].append({k: number(v) for k, v in geometry.items()})
+    def key_of(group):                  # its model and terminals, as mos_key() writes them (d < s)
+        return group[1], (group[2], group[4]), group[3], group[5]
+
     # the RF card: each schematic device on it names the merged instances with its model and nets
     rf_keys = {}
     for where, inst, k in rf or []:
-        hits = [g for g in groups if (g[1], (g[2], g[4]), g[3], g[5]) == k]
+        hits = [g for g in groups if key_of(g) == k]
         if not hits:
             raise SystemExit(f"merge_fingers: {where} {inst} runs on the RF card (rfmode=1), and the "
                              f"extraction has no {k[0]} with drain/source {k[1][0]}/{k[1][1]}, gate {k[2]}, "
@@ -107,7 +116,7 @@ def merge(lines: list[str], rf: list | None = None, names: dict | None = None) -
     used = {line.split()[0].lower() for line in lines if line.split() and line.split()[0][0] in "XxCcRr"}
     rename = {}
     for (cell, k), insts in (names or {}).items():
-        hits = [g for g in groups if g[0] == cell.lower() and (g[1], (g[2], g[4]), g[3], g[5]) == k]
+        hits = [g for g in groups if g[0] == cell.lower() and key_of(g) == k]
         free = all(i.lower() not in used for i in insts)
         if len(hits) == 1 and free and len(groups[hits[0]][1]) % len(insts) == 0:
             rename[hits[0]] = insts
@@ -141,9 +150,8 @@ def lost_rfmode(schematic: list[str], merged: list[str]) -> list[str]:
         words = line.split()
         if not words or words[0][0] not in "Xx" or len(words) < 6 or not MOS.match(words[5]):
             continue
-        d, g, s, b, model = words[1:6]
         params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
-        instances.append(((model.lower(), tuple(sorted((d, s))), g, b), params.get("rfmode") == "1"))
+        instances.append((mos_key(words), params.get("rfmode") == "1"))
     for where, inst, key in rf_devices(schematic):
         hits = [rf for k, rf in instances if k == key]
         if not hits:
@@ -197,7 +205,7 @@ def drop_floating(lines: list[str], bodies: set[str] | None = None) -> tuple[lis
     floating = [n for n in floating if n not in used]
     if not floating:
         return lines, 0
-    caps, keep, index = {}, [], {}
+    caps, keep = {}, []
     for line in lines:
         words = line.split()
         if words and words[0][0] in "Cc" and len(words) >= 4:
@@ -250,7 +258,7 @@ def main() -> None:
     if not any(line.lower().startswith(".ends") for line in lines):
         raise SystemExit(f"merge_fingers: {args.inp} has no .ends (truncated?)")
     devices = schematic_devices(args.schematic)
-    rf = [(f"{path} ({cell})", inst, key) for path, cell, inst, key, is_rf in devices if is_rf]
+    rf = rf_devices(args.schematic, devices)
     names = {}
     for _, cell, inst, key, _ in devices:
         names.setdefault((cell, key), []).append(inst)
