@@ -120,7 +120,11 @@ def test_only_resistor_bodies_leave(tmp_path):
     import gdstk
     lib = gdstk.Library()
     cell = lib.new_cell("cell")
-    cell.add(gdstk.rectangle((47.0, 21.2), (51.0, 21.7), layer=128, datatype=0))
+    for line in case("resistor_body.txt").splitlines():
+        if line.strip() and not line.startswith("#"):
+            layer, datatype, x0, y0, x1, y1 = line.split()
+            cell.add(gdstk.rectangle((float(x0), float(y0)), (float(x1), float(y1)),
+                                     layer=int(layer), datatype=int(datatype)))
     lib.write_gds(str(tmp_path / "cell.gds"))
     bodies = merge_fingers.body_nets(str(tmp_path / "cell.gds"), "cell")
     assert bodies == {"net_47_21_2"}

@@ -28,3 +28,4 @@ file is made at run time from a good one here.
 - `rf_schematic.sp`: its schematic, the clamp device with rfmode=1; test_merge_fingers (rfmode tests).
 - `rf_merged_lost.spice`: rf_fingers.spice merged with rfmode dropped; test_merge_fingers, test_lost_rfmode_is_found.
 - `floating_body.spice`: two floating resistor-body nets (Rfloat) among capacitors, with the values that Kron reduction leaves; test_merge_fingers, test_floating_nets_leave_by_kron_reduction.
+- `resistor_body.txt`: one poly resistor body (layer, datatype, box) that the test draws into a GDS at run time; test_merge_fingers, test_only_resistor_bodies_leave.
