@@ -11,7 +11,7 @@
 //   corner: y = n_3 - l,  l + tau_hp * dl/dt = n_3   (the gates' and followers' coupling high-passes as one)
 //   out:    V(outp) = vocm + y/2,  V(outn) = vocm - y/2   (ideal: the 100 fF loads are in the fit)
 //
-// Defaults: the tt fit (model/imapi_tt.mod, make model on the circuit of commit d1c2753).
+// Defaults: the tt fit (model/imapi_tt.mod, make model at commit a1703e7).
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -21,16 +21,16 @@ module imapi(padp, padn, outp, outn, vss);
     electrical cm, n1, n2, n3, nl;
 
     parameter real rin  = 50.0 from (0:inf);   // termination, each pad to cm (ohm)
-    parameter real vcm  = 0.7318 from [0:inf);   // input common mode (V)
-    parameter real gain = 1.226 from (0:inf);   // small-signal V(outp,outn)/V(padp,padn), mid band
-    parameter real vlim = 0.7651 from (0:inf);   // tanh limit, input-referred (V)
-    parameter real nk   = 1.149 from [1:4];     // knee order of the tanh
-    parameter real fp1  = 1.808e+10 from (0:inf);   // real poles (Hz)
-    parameter real fp2  = 1.808e+10 from (0:inf);
-    parameter real fp3  = 1.808e+10 from (0:inf);
+    parameter real vcm  = 0.7308 from [0:inf);   // input common mode (V)
+    parameter real gain = 1.228 from (0:inf);   // small-signal V(outp,outn)/V(padp,padn), mid band
+    parameter real vlim = 0.7682 from (0:inf);   // tanh limit, input-referred (V)
+    parameter real nk   = 1.147 from [1:4];     // knee order of the tanh
+    parameter real fp1  = 1.793e+10 from (0:inf);   // real poles (Hz)
+    parameter real fp2  = 1.793e+10 from (0:inf);
+    parameter real fp3  = 1.793e+10 from (0:inf);
     parameter real fhp  = 1.339e+05 from (0:inf);   // coupling corner (Hz)
-    parameter real sr   = 1.51205e+10 from (0:inf);   // slew rate of V(outp,outn) (V/s)
-    parameter real vocm = 0.5404 from (-inf:inf); // output common mode (V)
+    parameter real sr   = 1.48843e+10 from (0:inf);   // slew rate of V(outp,outn) (V/s)
+    parameter real vocm = 0.5464 from (-inf:inf); // output common mode (V)
 
     real x, w, r, u, tau1, tau2, tau3, tauhp, y;
 
