@@ -138,8 +138,8 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        at every corner.
      - Own rows model_hd3_05 and model_hd3_10 of the model bench; pam4_eye on the transistors.
      - Met: 0.05 dB and 0.54 dB at worst; pam4_eye 253 mV at tt; the model's eye RLM at tt
-       0.879 against the transistors' 0.870 (within the architecture's 0.01), with the
-       slew-limited pole (design failures, the model's eye RLM).
+       0.881 against the transistors' 0.870 (eye and eyetr at commit 8e0bc08, the refitted
+       model), with the slew-limited pole (design failures, the model's eye RLM).
    * - R5
      - Extraction takes more bandwidth than the design has spare.
      - high
@@ -167,9 +167,9 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        transistors' by more than 0.01.
      - hd3_1v (``make crossings``); the model bench at every corner (rlm_err).
      - Fixed in the model: rlm_err 0.0004 at worst; the model's HD3 at 1.0 Vppd within
-       0.54 dB; the eye's RLM at tt within 0.009 of the transistors'. The transistors compress
+       0.54 dB; the eye's RLM at tt 0.011 above the transistors'. The transistors compress
        more with the third revision's gain (HD3 at 1.0 Vppd -26.4 dBc at ss_hot), so pam4_rlm
-       misses (0.804 at ss_hot), on the model as on them.
+       misses (0.807 at ss_hot), on the model as on them.
    * - G1
      - A lower current density does not raise the gain-bandwidth product at the drain; XP3 still
        caps the pair's current at ss_hot_bcs.
@@ -301,3 +301,9 @@ architecture budget or only at some corners; low, a figure the datasheet must st
        test``); the clamp_vdd and vcm_z rows on the merged blocks.
      - Met: XMC and XP3, XM1, XNX, XM2 run with rfmode=1 in the merged netlists of the sign-off
        run; the tests pass.
+   * - M (noted)
+     - Shipped model fits predated the circuit: chain f_3dB 9.128 GHz at tt, now 9.049.
+     - low
+     - ``make model`` at a1703e7 rewrote the five fits and the defaults.
+     - ``make model``.
+     - Met: within 0.99 %; HD3 0.055 and 0.54 dB.

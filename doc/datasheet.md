@@ -38,6 +38,14 @@ The cell is `imapi_top` (ip/imapi_top.sp): `.subckt imapi_top PADP PADN OUTP OUT
 | IREF | | 100 µA | |
 | load on each output | | 100 fF | |
 | source | 50 Ω each pad, real edges | | |
+| VDD rise from zero | 10 µs | | |
+
+VDD rises from zero in 10 µs or slower (the startup bench's ramp). A faster rise turns the
+RC-triggered rail clamp (1.3 µs at tt) on, and the supply then has to deliver a large current until
+the RC times out: with VDD and IREF ramped in 1 µs at tt, the supply carries 1.14 A at the ramp's
+end and still over 50 mA 0.5 µs later, against at most 15.0 mA with the 10 µs ramp (`signoff sim
+signoff/imapi.toml startup --corner tt` at commit 8e0bc08, as it stands and on a scratch copy with
+both ramps shortened to 1 µs).
 
 The five locked corners (signoff/imapi.limits.toml): tt (1.20 V, 27 °C), ss_cold (ss MOS, wcs
 passives, 1.08 V, -40 °C), ss_hot (ss, wcs, 1.08 V, 85 °C), ss_hot_bcs (ss MOS with bcs passives,
@@ -159,7 +167,7 @@ The ESD event at each corner (esd bench, all four cases; the gates and P2 as the
 
 ![ds_esd](ds_esd.png)
 
-*A 1 A, 100 ns pulse (10 ns rise) into PADP, both polarities, unpowered, at ss_cold (the corner of the highest gate voltage): the pad, P2 and the pair's gates, with the rows' +3.0 V and -2.0 V.*
+*A 1 A, 100 ns pulse (10 ns rise and 10 ns fall) into PADP, both polarities, unpowered, at ss_cold (the corner of the highest gate voltage): the pad, P2 and the pair's gates, with the rows' +3.0 V and -2.0 V.*
 
 ![ds_hd3](ds_hd3.png)
 
@@ -182,8 +190,8 @@ The ESD event at each corner (esd bench, all four cases; the gates and P2 as the
 ## ESD
 
 The ESD rows are a circuit estimate, not an HBM rating: a 1 A pulse, 100 ns long with 10 ns
-rise, into either pad in both polarities, the part unpowered with VSS grounded and VDD, IREF and PD
-on 100 MΩ, on the transistors. The rows bound the input pair's gates (at most +3.0 V, at least
+rise and 10 ns fall, into either pad in both polarities, the part unpowered with VSS grounded and
+VDD, IREF and PD on 100 MΩ, on the transistors. The rows bound the input pair's gates (at most +3.0 V, at least
 -2.0 V to VSS). Every device that carries pulse current runs on a card with its junction series
 resistance: the π stages and the gate clamps on the kit's hv cards, the rail clamp on the lv RF
 card (rfmode = 1).
@@ -191,7 +199,10 @@ card (rfmode = 1).
 **What the estimate bounds, and what it does not.** It bounds the pair's gates: +1.93 to +2.20 V
 and -1.20 to -1.36 V over the corners (extracted, table above), 0.80 V and 0.64 V inside the
 rows. The gates sit behind a 2.3 pF capacitor from P2 with small hv clamps, and take their DC from
-VGB through 1 MΩ, so the pulse reaches them only as C dV/dt on its 10 ns edges. The rest of the
+VGB through 1 MΩ, so the pulse reaches them only as C dV/dt on its edges, and they follow each
+edge's slew: the rows hold for 10 ns edges, and a 1 ns fall takes the gates past both limits,
+to +3.41 V and -2.98 V at tt (`signoff sim signoff/imapi.toml esd --corner tt` on a scratch copy of
+commit 8e0bc08 with the pulse's fall alone shortened to 1 ns). The rest of the
 input is not protected by the rows, and the input as drawn would not survive the 1 A pulse:
 
 - each termination carries 164 to 195 mA on the pulse's top (the table's termination columns:
@@ -398,9 +409,10 @@ for the transistors in a lane's system simulation, in the default mode (PD low; 
 not modelled): 50 Ω terminations from each pad to an internal
 common-mode node, gain, three real poles (the last one slew-limited, as the followers are on the
 falling edge) and the followers' coupling corner from `ddt` on internal nodes, and a tanh
-compression fitted to the extracted transistors up to 1.0 Vppd. Its bandwidth is within 0.99 %
-of the transistors', its HD3 within 0.06 dB at 0.5 Vppd and 0.54 dB at 1.0 Vppd (the model bench
-of the sign-off run named above). The coupling corner is one high-pass for the two of the
+compression fitted to the extracted transistors up to 1.0 Vppd. With the shipped fits, its
+bandwidth is within 0.99 % of the transistors' and its HD3 within 0.055 dB at 0.5 Vppd and 0.54 dB
+at 1.0 Vppd, at worst over the five corners (`make model` at commit a1703e7, the run that wrote
+model/imapi_<corner>.mod). The coupling corner is one high-pass for the two of the
 circuit (the gates' 64 kHz and the followers' 109 kHz at tt).
 
     make model-osdi                      # compiles model/imapi.va to build/model/imapi.osdi (openvaf)
