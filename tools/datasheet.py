@@ -549,8 +549,9 @@ def main():
         out += [f"![{path.stem}]({path.name})", "", f"*{caption}*", ""]
     path, c = plot_esd(run)
     out += [f"![{path.stem}]({path.name})", "",
-            f"*A 1 A, 100 ns pulse (10 ns rise and 10 ns fall) into PADP, both polarities, unpowered, at {c} (the corner of "
-            "the highest gate voltage): the pad, P2 and the pair's gates, with the rows' +3.0 V and -2.0 V.*", ""]
+            f"*A 1 A, 100 ns pulse (10 ns rise and 10 ns fall) into PADP, both polarities, unpowered, at {c} "
+            "(the corner of the highest gate voltage): the pad, P2 and the pair's gates, with the rows' +3.0 V "
+            "and -2.0 V.*", ""]
     sweep = None
     if (ROOT / args.hd3_amp).is_dir():
         sweep = amp_sweep(run, ROOT / args.hd3_amp)

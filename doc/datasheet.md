@@ -191,8 +191,8 @@ The ESD event at each corner (esd bench, all four cases; the gates and P2 as the
 
 The ESD rows are a circuit estimate, not an HBM rating: a 1 A pulse, 100 ns long with 10 ns
 rise and 10 ns fall, into either pad in both polarities, the part unpowered with VSS grounded and
-VDD, IREF and PD on 100 MΩ, on the transistors. The rows bound the input pair's gates (at most +3.0 V, at least
--2.0 V to VSS). Every device that carries pulse current runs on a card with its junction series
+VDD, IREF and PD on 100 MΩ, on the transistors. The rows bound the input pair's gates (at most
++3.0 V, at least -2.0 V to VSS). Every device that carries pulse current runs on a card with its junction series
 resistance: the π stages and the gate clamps on the kit's hv cards, the rail clamp on the lv RF
 card (rfmode = 1).
 
