@@ -452,6 +452,15 @@ def build_half(pc, esd):
     kit.contacts(c, tie.grow(-0.07))
     kit.via(c, tie.cx, Y_VSSK - 0.25, M1, M2)
     hwire(c, M2, tie.cx, xvs - 0.3, Y_VSSK - 0.25, 0.4)
+    # and a substrate tie along the sink over its VSS bus, on it by Via1 cuts: every part of the
+    # follower's and the sink's N+ active within 20 um of a tie (latch-up, LU.b), the end beside
+    # the axis 4.5 um short of it (clear of the sinks' local bias)
+    strip = Box(a_s.x0, Y_VSSK + 0.1, XC - 4.5, Y_VSSK + 0.9)
+    rect(c, kit.ACTIV, strip)
+    rect(c, kit.PSD, strip.grow(0.03))
+    rect(c, kit.METAL1, Box(strip.x0, Y_VSSK - 0.15, strip.x1, strip.y1))   # 0.19 um to the gate bar
+    kit.contacts(c, strip.grow(-0.07))
+    kit.cut_array(c, kit.VIA1, Box(strip.x0 + 0.3, Y_VSSK - 0.1, strip.x1 - 0.3, Y_VSSK + 0.1), 0.19, 0.29)
     pt["box_p"] = box_p
     return blk, pt
 

@@ -720,8 +720,10 @@ tails (ABBA), the pair in two rows of four-finger units (ABBA / BAAB, dummies at
 tie ring) about a shared drain band (OP on Metal3, ON on Metal1, OP-ON 0.9 fF), the loads (BBAA)
 over the second row; between each gate capacitor and the tails the two hv clamps, each in its
 guard ring. Above the pair the coupling capacitors, 11.6 um apart, each follower on its
-capacitor's top edge with its sink just above, the sinks' local bias on the axis, then the VDD
-and VSS rails along the top edge. The second revision's floorplan (199 x 134.5 um) is described
+capacitor's top edge with its sink just above, a p+ tie beside each follower and sink at its
+outer end and another along each sink over its VSS bus (every part of an N+ active within 20 um
+of a substrate tie, latch-up rule LU.b), the sinks' local bias on the axis, then the VDD and VSS
+rails along the top edge. The second revision's floorplan (199 x 134.5 um) is described
 by the items below where they still hold.
 
 - pi stages: each hv device is four rows of 25 fingers of 1 um (the schematic's 100 fingers;

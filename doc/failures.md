@@ -592,3 +592,15 @@ directory: '/tmp/bondpad_code_pre.py'" in the kit's PCell library and the gate b
 modules into the temporary folder under fixed names and removes them, so runs at once delete each
 other's files. Fix: each KLayout run of layout/kit.py gets a temporary folder of its own (TMPDIR);
 two drawings from an empty cache then ran clean, their GDS byte for byte the serial drawing's.
+
+## Core drawn: the N side's follower and sink 23.2 um from a substrate tie (latch-up, LU.b)
+
+A check of the kit's rule LU.b on each part of the N+ active (no point of N+ active outside the
+n-well farther than 20 um from a substrate tie) found two parts of the core beyond it: the middle
+of the N side's follower and sink, 23.2 um from the nearest tie. Their ties were the one beside
+each follower and sink at the outer end and, on the P side only, the local bias's tie on the
+axis; the kit's deck passes an active as a whole once any of it is within 20 um of a tie, so the
+sign-off's DRC passed. Fix: a p+ tie along each sink over its VSS bus, on the bus by Via1 cuts;
+the farthest point of N+ active from a tie is then 8.2 um (a scratch gdstk measurement: N+ active
+outside the n-well less the ties grown by a round offset, the offset bisected; imapi_core from
+`make gds` at the commit of this note), and `signoff run signoff/imapi_core.toml` passes there.
