@@ -446,20 +446,15 @@ def build_half(pc, esd):
     rect(c, kit.METAL2, Box(xvs - 0.3, Y_VSSK - 0.2, xvs + 0.3, Y_VSS0 + 1.5))
     stack(c, Box(xvs - 1.0, Y_VSS0 + 0.3, xvs + 1.0, Y_VSS0 + 2.7), M2, TM2)
     tie = Box(X_OUT - 1.7, Y_SF - 0.5, X_OUT - 0.9, Y_VSSK)
-    rect(c, kit.ACTIV, tie)
-    rect(c, kit.PSD, tie.grow(0.03))
-    rect(c, kit.METAL1, tie)
-    kit.contacts(c, tie.grow(-0.07))
+    kit.tie(c, tie, "p")
     kit.via(c, tie.cx, Y_VSSK - 0.25, M1, M2)
     hwire(c, M2, tie.cx, xvs - 0.3, Y_VSSK - 0.25, 0.4)
     # and a substrate tie along the sink over its VSS bus, on it by Via1 cuts: every part of the
     # follower's and the sink's N+ active within 20 um of a tie (latch-up, LU.b), the end beside
     # the axis 4.5 um short of it (clear of the sinks' local bias)
     strip = Box(a_s.x0, Y_VSSK + 0.1, XC - 4.5, Y_VSSK + 0.9)
-    rect(c, kit.ACTIV, strip)
-    rect(c, kit.PSD, strip.grow(0.03))
-    rect(c, kit.METAL1, Box(strip.x0, Y_VSSK - 0.15, strip.x1, strip.y1))   # 0.19 um to the gate bar
-    kit.contacts(c, strip.grow(-0.07))
+    kit.tie(c, strip, "p")
+    rect(c, kit.METAL1, Box(strip.x0, Y_VSSK - 0.15, strip.x1, strip.y0))   # 0.19 um to the gate bar
     kit.cut_array(c, kit.VIA1, Box(strip.x0 + 0.3, Y_VSSK - 0.1, strip.x1 - 0.3, Y_VSSK + 0.1), 0.19, 0.29)
     pt["box_p"] = box_p
     return blk, pt
@@ -621,10 +616,7 @@ def build_core(pc, esd):
                          ("lo", None, None), ends=True)
     dd = st_d[1]
     tie = Box(a_d.x0 - 1.1, a_d.y0, a_d.x0 - 0.5, a_d.y1)                 # substrate tie (VSS)
-    rect(c, kit.ACTIV, tie)
-    rect(c, kit.PSD, tie.grow(0.03))
-    rect(c, kit.METAL1, tie)
-    kit.contacts(c, tie.grow(-0.07))
+    kit.tie(c, tie, "p")
     kit.via(c, tie.cx, tie.y0 + 0.25, M1, M2)
     vwire(c, M2, tie.cx, tie.y0 + 0.25, Y_VSSK)
     for d in st_d[1::2]:
@@ -642,9 +634,7 @@ def build_core(pc, esd):
     a_q, st_q, g_q = mos(blk, bp, 2 * XC - x_bp - bp.active.w, Y_BP, [None] * (BP_NG + 1),
                          ("lo", None, None))
     tie = Box(a_p.x0 - 0.3, a_p.y1 + 0.6, a_q.x1 + 0.3, a_p.y1 + 1.3)    # n+ well tie (VDD)
-    rect(c, kit.ACTIV, tie)
-    rect(c, kit.METAL1, tie)
-    kit.contacts(c, tie.grow(-0.07))
+    kit.tie(c, tie, "n")
     rect(c, kit.NWELL, Box(a_p.x0 - 0.7, g_p.y0 - 0.35, a_q.x1 + 0.7, tie.y1 + 0.4))
     for st in (st_p, st_q):
         for s in st[0::2]:                                                 # sources to VDD

@@ -124,15 +124,6 @@ def gate_tab(c, g, act, xc, gap=0.3):
     return tab
 
 
-def tie(c, b, kind):
-    """A diffusion tie (kind 'p': substrate, p+; 'n': well, n+) with contacts and Metal1."""
-    rect(c, kit.ACTIV, b)
-    if kind == "p":
-        rect(c, kit.PSD, b.grow(0.03))
-    rect(c, kit.METAL1, b)
-    kit.contacts(c, b.grow(-0.07))
-
-
 def drop(c, x, y, m, net, taps):
     """From a terminal on metal m at (x, y) down (or up) on Metal3 to its net's Metal4 track."""
     t = TRACK[net]
@@ -298,7 +289,7 @@ def build(pc):
     a3, st3, g3 = fet(blk, p3, X_P3, YA)
     vdd_bar = Box(0.5, YA - 2.0, a3.x1 + 0.4, YA - 0.3)
     stack(c, vdd_bar, M1, M2, cuts=Box(0.8 + RAIL, vdd_bar.y0, vdd_bar.x1, vdd_bar.y1))
-    tie(c, Box(a3.x0, YA - 1.45, a3.x1, YA - 0.75), "n")
+    kit.tie(c, Box(a3.x0, YA - 1.45, a3.x1, YA - 0.75), "n")
     column(c, {m: Box(0.5, YA - 2.5, 0.5 + RAIL, YA + 0.2) for m in range(M1, TM2 + 1)})
     for k, s in enumerate(st3):
         if k % 2:
@@ -367,7 +358,7 @@ def build(pc):
     pb1 = gate_bar(c, g1, a1, "hi", right=1.2)
     drop(c, pb1.x1 - 0.145, pb1.cy, M1, "vg", taps)
     wt = Box(a1.x0 - 1.2, a1.y0, a1.x0 - 0.6, a1.y1)     # well tie (VCM)
-    tie(c, wt, "n")                                      # its Via1 cuts along the tie: the well's
+    kit.tie(c, wt, "n")                                  # its Via1 cuts along the tie: the well's
     rect(c, kit.METAL2, Box(wt.x0, wt.y0, wt.x1, bus.cy))    # junction carries ESD current
     kit.cut_array(c, kit.VIA1, wt.grow(-0.05), 0.19, 0.29)
     kf = pc.get("pmos", **XKF)
@@ -385,7 +376,7 @@ def build(pc):
     a2, st2, g2 = fet(blk, m2, X_M2, act_top - m2.active.h)
     vss_bar = Box(a2.x0 - 0.2, a2.y0 - 2.1, W - 0.5, a2.y0 - 0.3)
     stack(c, vss_bar, M1, M2, cuts=Box(vss_bar.x0, vss_bar.y0, W - 0.8 - RAIL, vss_bar.y1))
-    tie(c, Box(a2.x0 - 0.2, a2.y0 - 1.4, W - 4.5, a2.y0 - 0.6), "p")
+    kit.tie(c, Box(a2.x0 - 0.2, a2.y0 - 1.4, W - 4.5, a2.y0 - 0.6), "p")
     column(c, {m: Box(W - 0.5 - RAIL, vss_bar.y0 - 0.4, W - 0.5, vss_bar.y1 + 0.4) for m in range(M1, TM2 + 1)})
     for k, s in enumerate(st2):
         if k % 2:

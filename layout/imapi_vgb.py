@@ -57,15 +57,6 @@ Y_RT = 116.5                    # tail bodies
 X_RT = 6.0                      # the last tail unit's left edge (its VSS end)
 
 
-def strip(c, b, kind):
-    """A tap strip: diffusion with contacts and Metal1, p+ (kind 'p', substrate) or n+ ('n', well)."""
-    rect(c, kit.ACTIV, b)
-    if kind == "p":
-        rect(c, kit.PSD, b.grow(0.03))
-    rect(c, kit.METAL1, b)
-    kit.contacts(c, b.grow(-0.07))
-
-
 def rail_column(c, x0, x1, yc, lo=M1):
     """A column from METALS[lo] to TopMetal2 (a rail) centred at yc, 2 um tall."""
     b = Box(x0, yc - 1.0, x1, yc + 1.0)
@@ -143,7 +134,7 @@ def build_qn(pc, blk, pt):
         # nq: the bar up to Metal4 under the last XQN2 stripe (a source, clear of the bar) and out to the spine
         kit.via(c, last.cx, gb.cy, M1, M4)
         hwire(c, M4, last.cx, X_C2, gb.cy)
-        strip(c, tap, "p")
+        kit.tie(c, tap, "p")
         rect(c, kit.METAL1, Box(tap.x1, tap.y0, W_BLK - 0.75, tap.y1))
         strips.append(tap)
         # pb (Metal2) out to its spine on the right, sq (Metal3) to its spine on the left
@@ -203,7 +194,7 @@ def build_qp(pc, blk, pt):
                 rect(c, kit.METAL1, Box(s.x0, gb.y0, s.x1, s.y0 + 0.1))
         kit.via(c, last.cx, gb.cy, M1, M3)
         hwire(c, M3, last.cx, X_C1, gb.cy)
-        strip(c, tap, "n")
+        kit.tie(c, tap, "n")
         rect(c, kit.METAL1, Box(0.75, tap.y0, tap.x0, tap.y1))
         strips.append(tap)
         if net == "VGB":
@@ -261,7 +252,7 @@ def build_small(pc, blk, pt):
         x = kit.snap(gb.x1 + 1.0)
     if x > X_SP0 - 3.0:
         raise ValueError(f"the small NMOS devices run to {x}")
-    strip(c, tap_n, "p")
+    kit.tie(c, tap_n, "p")
     rect(c, kit.METAL1, Box(tap_n.x1, tap_n.y0, W_BLK - 0.75, tap_n.y1))
     # VSS for XSP's gate: from the strip's left end up to its track
     xv = tap_n.x0 + 0.4
@@ -292,7 +283,7 @@ def build_small(pc, blk, pt):
     if x > X_C1 - 1.5:
         raise ValueError(f"the small PMOS devices run to {x}")
     tap_p = Box(X_L - 0.3, max(tops) + 0.6, pt["qp_x1"] + 0.3, max(tops) + 0.6 + STRIP)
-    strip(c, tap_p, "n")
+    kit.tie(c, tap_p, "n")
     rect(c, kit.METAL1, Box(0.75, tap_p.y0, tap_p.x0, tap_p.y1))
     for s in pt["vdd_src"]:
         rect(c, kit.METAL1, Box(s.x0, s.y1 - 0.1, s.x1, tap_p.y1))
@@ -364,7 +355,7 @@ def build(pc):
     qr = pc.get("rppd", w=f"{QR_W:g}u", l=f"{QR_L:g}u", b=0)
     (h_vss, h_sq), _ = res(blk, qr, X_L, 1.8)
     bot = Box(8.0, 0.6, 110.0, 0.6 + STRIP)                    # substrate-tie strip under the XQN rows
-    strip(c, bot, "p")
+    kit.tie(c, bot, "p")
     rect(c, kit.METAL1, Box(h_vss.x0, bot.y0, W_BLK - 0.75, bot.y1))
     rect(c, kit.METAL1, Box(h_vss.x0, bot.y0, h_vss.x1, h_vss.y1))
     n_strips = build_qn(pc, blk, pt)

@@ -175,6 +175,16 @@ def ring(cell, inner, width, layer, top=True):
     rect(cell, layer, Box(inner.x1, inner.y0, o.x1, inner.y1))
 
 
+def tie(cell, b, kind):
+    """A straight tie in box b: diffusion with contacts and Metal1, p+ (kind 'p', a substrate tie)
+    or n+ (kind 'n', a well tie, to be drawn inside an NWell)."""
+    rect(cell, ACTIV, b)
+    if kind == "p":
+        rect(cell, PSD, b.grow(0.03))
+    rect(cell, METAL1, b)
+    contacts(cell, b.grow(-0.07))
+
+
 def tap_ring(cell, inner, width, kind, top=True):
     """Guard ring around box inner: diffusion with contacts and Metal1, p+ (kind 'p', a substrate
     tie) or n+ (kind 'n', a well tie, to be drawn inside an NWell). top=False: no top side."""
