@@ -454,7 +454,7 @@ def build_half(pc, esd):
     # the axis 4.5 um short of it (clear of the sinks' local bias)
     strip = Box(a_s.x0, Y_VSSK + 0.1, XC - 4.5, Y_VSSK + 0.9)
     kit.tie(c, strip, "p")
-    rect(c, kit.METAL1, Box(strip.x0, Y_VSSK - 0.15, strip.x1, strip.y0))   # 0.19 um to the gate bar
+    rect(c, kit.METAL1, Box(strip.x0, Y_VSSK - 0.12, strip.x1, strip.y0))   # 0.22 um to the gate bar (M1.e)
     kit.cut_array(c, kit.VIA1, Box(strip.x0 + 0.3, Y_VSSK - 0.1, strip.x1 - 0.3, Y_VSSK + 0.1), 0.19, 0.29)
     pt["box_p"] = box_p
     return blk, pt

@@ -604,3 +604,15 @@ sign-off's DRC passed. Fix: a p+ tie along each sink over its VSS bus, on the bu
 the farthest point of N+ active from a tie is then 8.2 um (a scratch gdstk measurement: N+ active
 outside the n-well less the ties grown by a round offset, the offset bisected; imapi_core from
 `make gds` at the commit of this note), and `signoff run signoff/imapi_core.toml` passes there.
+
+## Core drawn: the sink's tie strip 0.19 um from the gate bar on Metal1 (M1.e)
+
+The Metal1 of each sink's p+ tie strip, drawn down over its Via1 cuts to the VSS bus, stood
+0.19 um from the sink's gate bar along 31.6 um; both are wider than 0.3 um, so the kit's rule M1.e
+asks 0.22 um (0.19 um meets only M1.b, 0.18 um). The kit deck's M1.e is a shielded separation of
+Metal1 against its own wide part, and the wide part's edges, lying on Metal1's own, shield the
+pair, so the sign-off's DRC passed. Fix: the strip's Metal1 ends 0.03 um higher, 0.22 um from the
+gate bar, and at least 0.025 um round the Via1 cuts. A scratch unshielded separation of Metal1
+against its wide part at the kit's values of M1.e (KLayout's Region.separation_check) finds the two
+places before the fix; after it, the same at the kit's values of M1.e, M1.f, Mn.e and Mn.f on
+Metal1 to Metal5 finds no pair in any drawn cell (`make gds` at the commit of this note).
